@@ -1,0 +1,55 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+BUILD := build
+PRIMITIVES := npn_pair
+BENCHES := tb_pair
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+
+GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
+NETLISTS := $(PRIMITIVES:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/spice/%.spice)
+SOURCES := $(wildcard hakmatchcells/*.py hakmatchcells/*/*.py)
+
+.PHONY: all views netlists check check-centroid check-dummies check-ring test signoff ci clean
+
+all: views netlists
+
+# VIEWS
+views: $(GDS)
+
+$(BUILD)/gds/%.gds: $(SOURCES)
+	$(PYTHON) -m hakmatchcells.build $* --out $(BUILD)
+
+# NETLISTS
+# the LVS schematic is the committed one; a test keeps it equal to what the generator writes
+netlists: $(NETLISTS)
+
+$(BUILD)/spice/npn_pair.spice: xschem/npn_pair.sch xschem/npn_pair.sym
+	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
+	cd xschem && $(XSCHEM) --tcl 'set top_is_subckt 1' -o $(abspath $(BUILD)/spice) npn_pair.sch
+	@test -s $@
+
+$(BUILD)/spice/tb_%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -o $(abspath $(BUILD)/spice) tb_$*.sch
+	@test -s $@
+
+# OWN CHECKS
+check: check-centroid check-dummies check-ring
+
+check-centroid check-dummies check-ring: check-%: $(GDS)
+	$(PYTHON) -m hakmatchcells.checks $* $(GDS)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/primitives.toml
+	signoff run signoff/flash4.toml
+
+ci: all check test signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,24 @@
+"""Dummies: every row of devices starts and ends with a dummy whose terminals are all on VSS."""
+from . import gds
+
+SUPPLY = 'VSS'
+
+
+def judge(layout, top):
+    found = gds.devices(layout, top)
+    if not found:
+        raise gds.CheckError(f'{top.name}: no device found')
+    rows = {}
+    for device in found:
+        rows.setdefault(device.y, []).append(device)
+    misses = []
+    for y, row in sorted(rows.items()):
+        row.sort(key=lambda device: device.x)
+        for end, device in (('left', row[0]), ('right', row[-1])):
+            off = [terminal for terminal, net in sorted(device.nets.items()) if net != SUPPLY]
+            if off:
+                misses.append(f'the {end} end of the row at y = {y} nm ({device.kind} at x = '
+                              f'{device.x} nm) has {", ".join(off)} off {SUPPLY}')
+    if misses:
+        return False, '; '.join(misses)
+    return True, f'{len(rows)} rows, each ending in a dummy at both ends with every terminal on {SUPPLY}'

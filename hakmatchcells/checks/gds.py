@@ -1,0 +1,102 @@
+"""Reading a built layout: its devices, their pins and the nets that the pins reach."""
+import os
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import pdk
+
+
+class CheckError(Exception):
+    """The check could not run: a missing or unreadable input, or a layout it can't judge."""
+
+
+# metal stack that carries the wiring, bottom up, with the via above each metal
+STACK = [('Metal1', 'Via1'), ('Metal2', 'Via2'), ('Metal3', 'Via3'), ('Metal4', 'Via4'),
+         ('Metal5', None)]
+
+# kit PCells that the checks know, with the pin layer and order of their terminals
+DEVICE_PINS = {
+    'npn13G2': (('C', 'Metal1.pin', -1), ('B', 'Metal1.pin', 0), ('E', 'Metal2.pin', 0)),
+}
+
+
+@dataclass
+class Device:
+    kind: str
+    x: int            # placed origin, nm
+    y: int
+    bbox: object      # db.Box of the placed instance
+    pins: dict        # terminal -> db.Point at the middle of its pin shape
+    nets: dict        # terminal -> net name, '' where the net has no label
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise CheckError(f'{path}: no such layout')
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError(f'{path}: not a readable layout ({str(error).splitlines()[0]})') from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f'{path}: {len(tops)} top cells; one is expected')
+    return layout, tops[0]
+
+
+def kind_of(cell):
+    base = cell.name.split('$')[0]
+    return base if base in DEVICE_PINS else None
+
+
+def _netlist(layout, top):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for metal, via in STACK:
+        layers[metal] = l2n.make_layer(pdk.layer(layout, metal), metal)
+        l2n.connect(layers[metal])
+        if metal + '.text' in pdk.LAYERS:
+            text = l2n.make_text_layer(pdk.layer(layout, metal + '.text'), metal + '_text')
+            l2n.connect(layers[metal], text)
+        if via:
+            layers[via] = l2n.make_layer(pdk.layer(layout, via), via)
+            l2n.connect(layers[metal], layers[via])
+    for (_, via), (upper, _) in zip(STACK, STACK[1:]):
+        l2n.connect(layers[via], layers[upper])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+class Nets:
+    """The connectivity of the metal stack, with the net names that labels give."""
+
+    def __init__(self, layout, top):
+        self.l2n, self.layers = _netlist(layout, top)
+
+    def name_at(self, metal, point):
+        net = self.l2n.probe_net(self.layers[metal], point)
+        return net.expanded_name() if net is not None and net.name else ''
+
+
+def devices(layout, top, nets=None):
+    """Every known kit device placed directly in the top cell, with the nets of its pins."""
+    nets = nets or Nets(layout, top)
+    found = []
+    for instance in top.each_inst():
+        cell = instance.cell
+        kind = kind_of(cell)
+        if kind is None:
+            continue
+        trans = instance.trans
+        pins, names = {}, {}
+        for terminal, pin_layer, index in DEVICE_PINS[kind]:
+            boxes = sorted((shape.bbox() for shape in cell.shapes(pdk.layer(layout, pin_layer)).each()),
+                           key=lambda box: (box.bottom, box.left))
+            if not boxes:
+                raise CheckError(f'{cell.name} has no {pin_layer} shape for its {terminal} pin')
+            point = trans * boxes[index].center()
+            pins[terminal] = point
+            names[terminal] = nets.name_at(pin_layer.split('.')[0], point)
+        found.append(Device(kind, trans.disp.x, trans.disp.y, instance.bbox(), pins, names))
+    return found

@@ -1,0 +1,94 @@
+"""Netlist, xschem schematic and xschem symbol of a generated instance."""
+import os
+from dataclasses import dataclass, field
+
+XSCHEM_VERSION = 'v {xschem version=3.4.7 file_version=1.2}'
+
+# kit symbol, its pins in netlist order with their offsets in the symbol, and the line format
+KIT_DEVICES = {
+    'npn13G2': {
+        'symbol': 'sg13g2_pr/npn13G2.sym',
+        'pins': (('C', 20, -30), ('B', -20, 0), ('E', 20, 30), ('S', 20, 0)),
+        'props': ('model=npn13G2', 'spiceprefix=X'),
+        'spice': 'X{name} {pins} npn13G2 Nx={Nx}',
+    },
+}
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    pins: dict
+    params: dict = field(default_factory=dict)
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list
+    devices: list
+    note: str = ''
+
+    def spice(self):
+        lines = [f'* {self.name}']
+        if self.note:
+            lines.append(f'* {self.note}')
+        lines.append(f'.subckt {self.name} {" ".join(self.ports)}')
+        for device in self.devices:
+            kind = KIT_DEVICES[device.kind]
+            nets = ' '.join(device.pins[pin] for pin, _, _ in kind['pins'])
+            lines.append(kind['spice'].format(name=device.name, pins=nets, **device.params))
+        lines.append(f'.ends {self.name}')
+        return '\n'.join(lines) + '\n'
+
+    def schematic(self):
+        """xschem schematic: devices on a grid, every pin joined by net labels."""
+        lines = [XSCHEM_VERSION, 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+        if self.note:
+            lines.append(f'T {{{self.note}}} -200 -300 0 0 0.3 0.3 {{}}')
+        for i, port in enumerate(self.ports):
+            lines.append(f'C {{iopin.sym}} -200 {-200 + 40 * i} 0 0 {{name=p{i + 1} lab={port}}}')
+        per_row = 6
+        for i, device in enumerate(self.devices):
+            kind = KIT_DEVICES[device.kind]
+            x, y = 200 * (i % per_row), 200 * (i // per_row)
+            props = ' '.join((f'name={device.name}',) + kind['props']
+                             + tuple(f'{k}={v}' for k, v in device.params.items()))
+            lines.append(f'C {{{kind["symbol"]}}} {x} {y} 0 0 {{{props}}}')
+            for pin, dx, dy in kind['pins']:
+                flip = 1 if dx < 0 else 0
+                lines.append(f'C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} '
+                             f'{{name=l{device.name}_{pin} lab={device.pins[pin]}}}')
+        return '\n'.join(lines) + '\n'
+
+    def symbol(self, left, right):
+        """xschem symbol: the ports in `left` on the left side, the rest on the right."""
+        rows = max(len(left), len(right))
+        height = 20 * rows + 20
+        lines = [XSCHEM_VERSION, 'G {}',
+                 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+                 'V {}', 'S {}', 'E {}',
+                 f'P 4 5 -60 -10 60 -10 60 {height} -60 {height} -60 -10 {{}}']
+        number = 1
+        for side, names in ((-1, left), (1, right)):
+            for i, port in enumerate(names):
+                y = 10 + 20 * i
+                x = 80 * side
+                lines.append(f'L 7 {x} {y} {60 * side} {y} {{}}')
+                lines.append(f'B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} '
+                             f'{{name={port} dir=inout sim_pinnumber={self.ports.index(port) + 1}}}')
+                anchor = 0 if side < 0 else 1
+                lines.append(f'T {{{port}}} {55 * side} {y - 4} 0 {anchor} 0.2 0.2 {{}}')
+                number += 1
+        lines.append(f'T {{@symname}} 0 {height + 5} 0 0 0.2 0.2 {{hcenter=true}}')
+        lines.append('T {@name} 0 -25 0 0 0.2 0.2 {hcenter=true}')
+        return '\n'.join(lines) + '\n'
+
+
+def write(directory, name, texts):
+    """Write the views of one instance; texts maps a suffix to its text."""
+    os.makedirs(directory, exist_ok=True)
+    for suffix, text in texts.items():
+        with open(os.path.join(directory, name + suffix), 'w') as out:
+            out.write(text)
