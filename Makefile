@@ -4,12 +4,13 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 BUILD := build
-PRIMITIVES := npn_pair
+PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2
+SCHEMATICS := npn_pair
 BENCHES := tb_pair
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
-NETLISTS := $(PRIMITIVES:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/spice/%.spice)
+NETLISTS := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/spice/%.spice)
 SOURCES := $(wildcard hakmatchcells/*.py hakmatchcells/*/*.py)
 
 .PHONY: all views netlists check check-centroid check-dummies check-ring test signoff ci clean
@@ -19,11 +20,12 @@ all: views netlists
 # VIEWS
 views: $(GDS)
 
-$(BUILD)/gds/%.gds: $(SOURCES)
+$(BUILD)/gds/%.gds $(BUILD)/spice/%.gen.spice: $(SOURCES)
 	$(PYTHON) -m hakmatchcells.build $* --out $(BUILD)
 
 # NETLISTS
-# the LVS schematic is the committed one; a test keeps it equal to what the generator writes
+# the reference instance is checked against its committed schematic, which signoff's rebuilt
+# check keeps equal to what the generator writes; other sizes against the generator's netlist
 netlists: $(NETLISTS)
 
 $(BUILD)/spice/npn_pair.spice: xschem/npn_pair.sch xschem/npn_pair.sym

@@ -7,6 +7,8 @@ from .primitives import pair
 
 REFERENCE = {
     'npn_pair': (pair.npn_pair, dict(n=4, rows=2, pattern='ABBA')),
+    'npn_pair_r4': (pair.npn_pair, dict(n=8, rows=4, pattern='ABBA')),
+    'npn_pair_nx2': (pair.npn_pair, dict(n=4, rows=2, pattern='ABBA', nx=2)),
 }
 
 

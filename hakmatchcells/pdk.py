@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -74,7 +76,15 @@ def load_pcells():
     for path in (python, os.path.join(python, 'pycell4klayout-api', 'source', 'python')):
         if path not in sys.path:
             sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # the kit preprocesses some PCell sources into fixed names under the temporary folder, so
+    # each process gets a folder of its own to keep parallel builds apart
+    shared, private = tempfile.tempdir, tempfile.mkdtemp(prefix='hakmatchcells-')
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     _loaded = True
 
 

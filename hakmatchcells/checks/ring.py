@@ -5,7 +5,7 @@ import klayout.db as db
 from .. import pdk
 from . import gds
 
-CONTACT_REACH_NM = 1000   # every part of the ring lies this close to one of its contacts
+CONTACT_REACH_NM = 1000   # every part of the ring lies this close to a contact, in x and in y
 SUPPLY = 'VSS'
 
 
@@ -48,7 +48,7 @@ def judge(layout, top):
     contacts = drawn(layout, top, 'Cont') & ring
     if contacts.is_empty():
         return False, 'the ring has no contact'
-    far = ring - contacts.sized(CONTACT_REACH_NM)
+    far = ring - contacts.sized(CONTACT_REACH_NM, CONTACT_REACH_NM, 2)
     if not far.is_empty():
         box = far.bbox()
         return False, (f'part of the ring lies over {CONTACT_REACH_NM} nm from any contact, '

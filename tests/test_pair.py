@@ -1,0 +1,85 @@
+import os
+import subprocess
+
+import pytest
+
+from cases import pair_layouts as cases
+from hakmatchcells.checks import __main__ as checks
+from hakmatchcells.primitives import pair
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+@pytest.mark.parametrize('changes, parameter', [
+    (dict(n=0), 'n'),
+    (dict(n=1, rows=1), 'n'),            # one A and one B never share a centroid
+    (dict(n=3, rows=1), 'n'),
+    (dict(n=4, rows=3), 'n'),            # eight units do not fill three rows
+    (dict(n=2.5), 'n'),
+    (dict(rows=0), 'rows'),
+    (dict(pattern='ABC'), 'pattern'),
+    (dict(pattern='ABAB', rows=1), 'n'),
+    (dict(nx=0), 'nx'),
+    (dict(nx=11), 'nx'),
+    (dict(emitter_length=0.9025), 'emitter_length'),
+    (dict(emitter_length=1.0), 'emitter_length'),
+    (dict(emitter_width=0.0725), 'emitter_width'),
+    (dict(row_pitch=6.662), 'row_pitch'),
+    (dict(row_pitch=6.455), 'row_pitch'),
+    (dict(pitch=6.002), 'pitch'),
+    (dict(pitch=5.995), 'pitch'),
+    (dict(nx=2, pitch=6.0), 'pitch'),
+    (dict(dummies='yes'), 'dummies'),
+    (dict(ring=1), 'ring'),
+])
+def test_bad_parameters_name_themselves_and_write_nothing(changes, parameter, tmp_path):
+    params = dict(n=4, rows=2, schematic_dir=str(tmp_path / 'views'))
+    params.update(changes)
+    with pytest.raises(ValueError) as error:
+        pair.npn_pair(**params)
+    assert str(error.value).startswith(f'{parameter}:')
+    assert not (tmp_path / 'views').exists()
+
+
+@pytest.mark.parametrize('changes', [dict(row_pitch=6.46), dict(pitch=6.0), dict(pitch=6.005)])
+def test_limits_of_the_sizes_are_accepted(changes):
+    pair.npn_pair(**changes)
+
+
+def test_reference_pair_views(tmp_path):
+    generated = pair.npn_pair(n=4, rows=2, schematic_dir=str(tmp_path))
+    roles = [unit.role for unit in generated.units]
+    assert (roles.count('A'), roles.count('B'), roles.count('D')) == (4, 4, 4)
+    assert ''.join(roles) == 'DABBAD' + 'DBAABD'
+    lines = generated.netlist.splitlines()
+    assert '.subckt npn_pair CA CB BA BB E VSS' in lines
+    assert sum(line.startswith('XQ') for line in lines) == 12
+    assert sorted(os.listdir(tmp_path)) == ['npn_pair.sch', 'npn_pair.sym']
+
+
+@pytest.mark.parametrize('changes', [
+    dict(n=8, rows=4), dict(n=8, rows=2), dict(n=4, rows=1), dict(n=2, rows=2, pattern='ABAB'),
+    dict(n=4, rows=2, nx=2), dict(n=6, rows=2),
+])
+def test_other_sizes_pass_the_own_checks(changes, tmp_path):
+    path = cases.write(pair.npn_pair(**changes), tmp_path / 'pair.gds')
+    for check in sorted(checks.CHECKS):
+        status, text = checks.run(check, path)
+        assert status == 'PASS', text
+
+
+def netlist_devices(text):
+    return sorted(line.split(None, 1)[1].lower() for line in text.splitlines()
+                  if line[:1].upper() == 'X' and not line.lower().startswith('xdut'))
+
+
+def test_xschem_netlist_of_the_committed_schematic_equals_the_generator(tmp_path):
+    home = tmp_path / 'home'
+    (home / '.xschem').mkdir(parents=True)
+    env = dict(os.environ, HOME=str(home), PDK='ihp-sg13g2')
+    subprocess.run(['xschem', '-n', '-s', '-q', '-x', '--rcfile', 'xschemrc', '--tcl', 'set top_is_subckt 1',
+                    '-o', str(tmp_path), 'npn_pair.sch'], cwd=os.path.join(ROOT, 'xschem'), env=env,
+                   check=True, capture_output=True, timeout=120)
+    netlisted = (tmp_path / 'npn_pair.spice').read_text()
+    assert '.subckt npn_pair CA CB BA BB E VSS' in netlisted
+    assert netlist_devices(netlisted) == netlist_devices(pair.npn_pair(n=4, rows=2).netlist)
