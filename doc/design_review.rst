@@ -1,0 +1,130 @@
+Design review findings
+======================
+
+The plan of the converter and its primitives was reviewed before any block was built. Each
+finding below has the failing case that was found, its severity, the fix taken into the plan, and
+the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending``
+that holds it is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 25 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R1
+     - Fifteen diode-connected tail references on one 20 uA IBIAS leave each tail with 2.7 uA, so
+       the preamplifier gain drops from 3.9 to 0.26 and the latch offset grows to about 15 mV at the
+       input. A stand-alone offset bench would not see it.
+     - serious
+     - One reference unit for the column, its gate line VBN to all 30 tail units, and slices that
+       hold only outputs and dummies. The offset bench biases its comparator the same way.
+     - The offset bench biasing, and a top-level test that every tail carries 40 uA within 10% at
+       every corner.
+     - pending: ``flash4:spec:offset_sigma``, ``hakmatchcells:row:tail_current``,
+       ``hakmatchcells:cell:nmos_mirror``
+   * - R2
+     - The DNL faults break LVS, so signoff maps no inner net, and a linearity bench that probes
+       preamplifier outputs by schematic name crashes. A crash is no catch.
+     - serious
+     - Preamplifier outputs and ladder taps are labelled in the top cell as test points and are
+       ports of the schematic.
+     - Both DNL faults caught in CI.
+     - pending: ``hakmatchcells:fault:comparator_emitter_2to1``,
+       ``hakmatchcells:fault:ladder_segment_half_width``
+   * - R3
+     - The preamplifier pole lags the input by 0.3 to 0.5 ns, so a model that samples at the clock
+       edge differs in 10 to 16 of 64 sine codes, and a ramp in 6.25 mV steps from -200 mV puts 15
+       samples on thresholds.
+     - serious
+     - The model takes the measured aperture delay and the one-clock latency. Every test sample
+       lies at least 1.5 mV from every threshold, and ramps start half a step off.
+     - The code-for-code agreement test, and a test that refuses a record inside the guard band.
+     - pending: ``hakmatchcells:view:verilog_model``, ``hakmatchcells:view:model_agreement``
+   * - R4
+     - A latch pair of 2 um2 per device adds 1.55 mV at fast_hot, where the preamplifier gain is
+       2.5, so the total reaches 2.57 mV at n = 12 and the fixed seeds fail the DNL row with a 28%
+       chance. The DC sweep cannot see the latch.
+     - serious
+     - Latch input devices of at least 8 um2 (2.19 mV, 3%). The loop adds a latch term from the
+       kit's mismatch coefficient, the extracted latch size and the measured gain. The next steps
+       are n = 16, then averaging.
+     - The offset bench's total sigma against the loop's preamplifier sigma plus latch term, at
+       every corner.
+     - pending: ``flash4:spec:offset_sigma``, ``flash4:spec:dnl``
+   * - R5
+     - Without a reset the first words are whatever the operating point left, and one such word of
+       0 or 15 in a 64-point record drops SNDR from 26.09 to 15.0 dB.
+     - serious
+     - An RST port, the latency stated (the sample of edge n is valid after edge n+1), three words
+       discarded, and decoding that fails on a wrong record length or a mid-rail bit.
+     - Decoding tests with a short record and a 0.6 V bit, which must fail.
+     - pending: ``flash4:spec:sndr``, ``hakmatchcells:cell:encoder``
+   * - R6
+     - A schematic-level stand-in took 36 s per clock period (22 s with KLU), so the sine bench
+       alone runs past the time a run may take. DC with the mismatch libraries found no operating
+       point because the latches were bistable.
+     - serious
+     - C-only extraction of the top, R and C on the comparator and ladder, KLU and stated minutes
+       per bench, at most 6 bisection steps, a coarse DC sweep, RST high in DC benches, and the
+       clock-period cost measured early to set the device count.
+     - ``runs/budget.md`` with measured core-seconds per step; CI on 2 cores within 60 minutes.
+     - partly covered: ``runs/budget.md`` holds the measured primitives steps; the stand-in cost
+       is pending as ``hakmatchcells:study:simulation_cost``
+   * - R7
+     - With only stretch rows, signoff fails the primitives configuration because no binding row
+       is measured.
+     - serious
+     - Binding rows for the systematic error after extraction (pair offset, mirror error, worst
+       segment) were added to the locked limits.
+     - The signoff run of ``signoff/primitives.toml`` in CI, where pair_offset_systematic is met
+       at all three corners.
+     - covered for the pair; the mirror and segment rows are pending
+   * - R8
+     - A patch to a generator leaves the copied GDS as it was, so no fault is caught.
+     - serious
+     - Every fault names a build target that remakes the views it touches.
+     - ``pair_unit_to_row_end`` and ``pair_ring_deleted`` in ``signoff/primitives.toml`` run
+       ``make views`` and are caught by the centroid and ring checks in CI.
+     - covered for the pair
+   * - R9
+     - Fully steered, both tails put 80 uA into one 5 kOhm load, so a 1.15 V base sees 0.34 to
+       0.41 V of collector-base forward bias.
+     - minor
+     - The full-steer drop is sized for 0.3 V or less at slow_cold, or the swing is clamped. The
+       bench reports Vbc and the base-current rise.
+     - The offset bench prints vbc_max_v at every corner.
+     - pending: ``flash4:spec:offset_sigma``
+   * - R10
+     - 840 HBTs of about 48 um2 take 0.040 mm2 before rings, latches, encoder and ladder, so the
+       0.05 mm2 area row will be missed.
+     - minor
+     - The area is reported with the figure reached and gates nothing.
+     - The area figure of every signoff run.
+     - pending: ``hakmatchcells:stretch:area``
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40 15
+
+   * - case
+     - claim
+     - what was run and found
+     - state
+   * - 1
+     - Offset bisection with alterparam redraws the kit's mismatch at every reset, so each step
+       tests another comparator and the sigma reads low (about 3.3 mV for a true 5 mV).
+     - ``runs/alterparam_redraw.md``: in ngspice 45 with the kit's HBT mismatch library and a
+       fixed seed, one npn13G2 gave the same collector current before and after two
+       alterparam-and-reset steps, while another seed gave a different current. The draw does not
+       change between steps in this setup. The pair bench uses one DC sweep, so it is not exposed.
+       The offset bench must still show it for its own deck, with a test that device parameters
+       agree at the first and last step.
+     - pending: ``hakmatchcells:row:offset_alter``
