@@ -1,0 +1,26 @@
+# Wiring resistance of the reference npn13G2 pair, by hand
+
+signoff extracts no wire resistance in a cell with npn13G2 devices (its pex note: "Magic extracts no resistance in the wires to an npn13G2"), so the row pair_offset_systematic is judged on a netlist with wiring capacitance only. This hand bound stands in for the missing resistance until the tool serves it. It is worked from the layout that `python -m hakmatchcells.build npn_pair` draws at commit ffb3137 and from the sheet and via resistances in the kit's ITF file (libs.tech/parasitics/itf: Metal2 to Metal4 0.088 Ohm/sq, Via2 and Via3 9 Ohm each).
+
+## Emitter wiring
+
+Each row has one Metal3 emitter bus, 0.7 um wide, fed at the Metal4 trunk over the right-hand dummy (x = 30 um). The active units sit at x = 6, 12, 18 and 24 um, each drawing 5 uA at the bench's 40 uA tail. One 6 um bus segment is 8.6 squares, 0.754 Ohm.
+
+| unit x (um) | current in the segment on its trunk side | drop from the trunk |
+| --- | --- | --- |
+| 24 | 20 uA | 15.1 uV |
+| 18 | 15 uA | 26.4 uV |
+| 12 | 10 uA | 33.9 uV |
+| 6 | 5 uA | 37.7 uV |
+
+The bottom row holds A at 6 and 24 um (mean drop 26.4 uV) and B at 12 and 18 um (30.2 uV). The top row holds them the other way round, so both sides average 28.3 uV and the first-order offset from the emitter bus is zero. The trunk between the rows (0.5 um by 6.66 um of Metal4, 1.2 Ohm, 20 uA) shifts one whole row by 23 uV, and each row holds two A and two B units, so it cancels too. The 2 x 2 Via2 array of every unit (2.25 Ohm, 11 uV) is the same for all units.
+
+Even if every A unit sat at the far end of its bus and every B unit at the near end, the difference would be 37.7 - 15.1 + 23 = 46 uV, a fifth of the 0.25 mV limit.
+
+## Base wiring
+
+The base current of a unit at 5 uA is a few nA, and the Metal2 straps and Metal3 buses between the base pins and the trunk are a few Ohm, so the base wiring moves the offset by nanovolts.
+
+## Result
+
+The wiring resistance that signoff leaves out moves the systematic offset of the reference pair by less than 0.05 mV, against the row's 0.25 mV. The row stays listed with a 'tool:' reason in signoff/pending.
