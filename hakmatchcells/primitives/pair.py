@@ -12,8 +12,8 @@ PORTS = ['CA', 'CB', 'BA', 'BB', 'E', 'VSS']
 EMITTER_LENGTH_UM = 0.9
 EMITTER_WIDTH_UM = 0.07
 
-# measured with the kit's DRC deck: PCells abut in x with bounding boxes overlapping by 0.7 um,
-# and rows mirrored in y abut down to a 6.46 um pitch
+# the pitches that the generator allows; the wiring was DRC clean at both, and bare PCells at
+# smaller ones (runs/placement)
 ABUT_OVERLAP = 700
 MIN_ROW_PITCH = 6460
 
