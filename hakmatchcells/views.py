@@ -70,7 +70,6 @@ class Netlist:
                  'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
                  'V {}', 'S {}', 'E {}',
                  f'P 4 5 -60 -10 60 -10 60 {height} -60 {height} -60 -10 {{}}']
-        number = 1
         for side, names in ((-1, left), (1, right)):
             for i, port in enumerate(names):
                 y = 10 + 20 * i
@@ -80,7 +79,6 @@ class Netlist:
                              f'{{name={port} dir=inout sim_pinnumber={self.ports.index(port) + 1}}}')
                 anchor = 0 if side < 0 else 1
                 lines.append(f'T {{{port}}} {55 * side} {y - 4} 0 {anchor} 0.2 0.2 {{}}')
-                number += 1
         lines.append(f'T {{@symname}} 0 {height + 5} 0 0 0.2 0.2 {{hcenter=true}}')
         lines.append('T {@name} 0 -25 0 0 0.2 0.2 {hcenter=true}')
         return '\n'.join(lines) + '\n'
