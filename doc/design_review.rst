@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan of the converter and its primitives was reviewed before any block was built. Each
-finding below has the failing case that was found, its severity, the fix taken into the plan, and
+The design review of the plan, held before any block was built, found the faults in the table. Each
+finding has the failing case that was found, its severity, the fix taken into the plan, and
 the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending``
 that holds it is named instead.
 

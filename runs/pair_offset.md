@@ -10,4 +10,4 @@ The kit draws one 10% emitter-area sample per npn13G2 instance, so a side of n u
 | slow_cold, -40 C | 20.09 mV | 1.42 mV | 1.37 mV | 0.96 | 1.3e-5 mV |
 | fast_hot, 125 C | 34.31 mV | 2.43 mV | 2.40 mV | 0.99 | 3e-6 mV |
 
-A sigma from 40 samples has a relative spread of about 11%, so the three ratios agree with the hand figure, and a factor of 2 would stand out. The stretch row pair_offset_sigma (2.0 mV) is missed at fast_hot, as the hand figure predicts for n = 4. The systematic offset is computed without wire resistance, which signoff does not extract for npn13G2 cells; runs/pair_wiring.md bounds that part by hand.
+A sigma from 40 samples has a relative spread of about 11%, so the three ratios agree with the hand figure, and a factor of 2 would stand out. The stretch row pair_offset_sigma (2.0 mV) is missed at fast_hot, as the hand figure predicts for n = 4. The systematic offset is computed without wire resistance, which signoff does not extract for npn13G2 cells; runs/pair_wiring.md bounds that part with a worked calculation.

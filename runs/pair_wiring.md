@@ -1,6 +1,6 @@
-# Wiring resistance of the reference npn13G2 pair, by hand
+# Wiring resistance of the reference npn13G2 pair: a worked bound
 
-signoff extracts no wire resistance in a cell with npn13G2 devices (its pex note: "Magic extracts no resistance in the wires to an npn13G2"), so the row pair_offset_systematic is judged on a netlist with wiring capacitance only. This hand bound stands in for the missing resistance until the tool serves it. It is worked from the layout that `python -m hakmatchcells.build npn_pair` draws at commit ffb3137 and from the sheet and via resistances in the kit's ITF file (libs.tech/parasitics/itf: Metal2 to Metal4 0.088 Ohm/sq, Via2 and Via3 9 Ohm each).
+signoff extracts no wire resistance in a cell with npn13G2 devices (its pex note: "Magic extracts no resistance in the wires to an npn13G2"), so the row pair_offset_systematic is judged on a netlist with wiring capacitance only. This worked bound stands in for the missing resistance until the tool serves it. It is worked from the layout that `python -m hakmatchcells.build npn_pair` draws at commit ffb3137 and from the sheet and via resistances in the kit's ITF file (libs.tech/parasitics/itf: Metal2 to Metal4 0.088 Ohm/sq, Via2 and Via3 9 Ohm each).
 
 ## Emitter wiring
 
