@@ -1,6 +1,6 @@
 # How closely npn13G2 PCells abut
 
-`abut.py` writes pairs of Nx=1 npn13G2 PCells (le 0.9 um, we 0.07 um) side by side in x, and one above a mirrored one in y, at the pitches it lists. The kit's KLayout DRC deck judged them through `signoff run --only drc` on a throw-away configuration in a scratch folder, at commit 8e2466c, together with the reference pair drawn at the generator's smallest row pitch (`npn_pair(row_pitch=6.46)`).
+`abut.py` writes pairs of Nx=1 npn13G2 PCells (le 0.9 um, we 0.07 um) side by side in x, and one above a mirrored one in y, at the pitches it lists. The kit's KLayout DRC deck judged them through `signoff run --only drc` on a throw-away configuration in a scratch folder, with the files of commit 37bfb5f, together with the reference pair drawn at the generator's smallest row pitch (`npn_pair(row_pitch=6.46)`).
 
     python3 runs/placement/abut.py /tmp/abut
 
