@@ -4,6 +4,9 @@ from . import pdk
 
 R = pdk.RULES
 
+RING_GAP = 300     # from the Activ of the devices inside
+RING_WIDTH = 600
+
 
 def box(cell, layer_name, left, bottom, right, top):
     layout = cell.layout()
@@ -49,7 +52,7 @@ def contacts_along(cell, left, bottom, right, top):
             box(cell, 'Cont', centre, at, centre + size, at + size)
 
 
-def ring(cell, inside, gap=300, width=600, psd_inner=None, net='VSS'):
+def ring(cell, inside, gap=RING_GAP, width=RING_WIDTH, psd_inner=None, net='VSS'):
     """A closed p+ substrate ring (Activ, pSD, Cont, Metal1) around a box.
 
     The Activ keeps `gap` from the box. psd_inner, where given, is the box that the ring's

@@ -37,6 +37,9 @@ class Unit:
     y: int
     mirrored: bool
 
+    def trans(self):
+        return db.Trans(db.Trans.M0 if self.mirrored else db.Trans.R0, self.x, self.y)
+
 
 @dataclass
 class Generated:
@@ -131,8 +134,15 @@ def npn_pair(name='npn_pair', n=4, rows=2, pattern='ABBA', dummies=True, ring=Tr
             unit = Unit(f'Q{len(units) + 1}', role, row, column, column * x_pitch, row * y_pitch,
                         mirrored)
             units.append(unit)
-            trans = db.Trans(db.Trans.M0 if mirrored else db.Trans.R0, unit.x, unit.y)
-            top.insert(db.CellInstArray(device.cell_index(), trans))
+            top.insert(db.CellInstArray(device.cell_index(), unit.trans()))
+
+    def extent(layer_name):
+        """Bounding box of one layer of the device over all placed units."""
+        one = device.bbox_per_layer(pdk.layer(layout, layer_name))
+        whole = db.Box()
+        for unit in units:
+            whole += one.transformed(unit.trans())
+        return whole
 
     def pin_y(unit, pin_box):
         centre = pdk.snap(pin_box.center().y)
@@ -207,14 +217,10 @@ def npn_pair(name='npn_pair', n=4, rows=2, pattern='ABBA', dummies=True, ring=Tr
                   if shape.bbox().height() > collector.height() * 2]
     short_left = max(box.right for box in emitter_m1) + 250
     short_right = min(collector.right, base.right) - 25
-    rail_inside = device.bbox_per_layer(pdk.layer(layout, 'Activ'))
-    outline = db.Box()
-    for unit in units:
-        outline += rail_inside.transformed(db.Trans(db.Trans.M0 if unit.mirrored else db.Trans.R0,
-                                                    unit.x, unit.y))
-    gap, width = 300, 600
-    rail_left = outline.left - gap - width
-    rail_right = outline.right + gap + width
+    outline = extent('Activ')
+    width = draw.RING_WIDTH
+    rail_left = outline.left - draw.RING_GAP - width
+    rail_right = outline.right + draw.RING_GAP + width
     for unit in units:
         if unit.role != 'D':
             continue
@@ -236,12 +242,7 @@ def npn_pair(name='npn_pair', n=4, rows=2, pattern='ABBA', dummies=True, ring=Tr
 
     # RING
     if ring:
-        psd = device.bbox_per_layer(pdk.layer(layout, 'pSD'))
-        psd_outline = db.Box()
-        for unit in units:
-            psd_outline += psd.transformed(db.Trans(db.Trans.M0 if unit.mirrored else db.Trans.R0,
-                                                    unit.x, unit.y))
-        draw.ring(top, outline, gap=gap, width=width, psd_inner=psd_outline.enlarged(-50, -50))
+        draw.ring(top, outline, psd_inner=extent('pSD').enlarged(-50, -50))
     elif dummies:
         for left in (rail_left, rail_right - width):
             draw.box(top, 'Metal1', left, outline.bottom, left + width, outline.top)

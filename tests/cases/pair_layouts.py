@@ -1,7 +1,7 @@
 """Layouts for the own checks: the reference pair, changed in one known way each."""
 import klayout.db as db
 
-from hakmatchcells import pdk
+from hakmatchcells import draw, pdk
 from hakmatchcells.checks import gds
 from hakmatchcells.primitives import pair
 
@@ -56,7 +56,7 @@ def ring_left_side(generated):
     """(left, right) nm of the ring's left side."""
     activ = db.Region(generated.cell.shapes(pdk.layer(generated.layout, 'Activ'))).merged()
     outer = activ.bbox()
-    return outer.left, outer.left + 600
+    return outer.left, outer.left + draw.RING_WIDTH
 
 
 def contact_gap(generated, gap):
