@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import pytest
 
 from cases import pair_layouts as cases
@@ -6,7 +10,8 @@ from hakmatchcells.checks import centroid, gds
 
 
 def run(check, generated, tmp_path):
-    return cli.run(check, cases.write(generated, tmp_path / 'case.gds'))
+    status, text, _ = cli.run(check, cases.write(generated, tmp_path / 'case.gds'))
+    return status, text
 
 
 # CENTROID
@@ -28,14 +33,38 @@ def test_centroid_reports_the_larger_axis(dx, dy, axis, tmp_path):
 
 def test_centroid_of_the_reference_pair(tmp_path):
     result, text = run('centroid', cases.reference(), tmp_path)
-    assert result == 'PASS' and '4 A, 4 B' in text
+    assert result == 'PASS' and 'roles from C: 4 on CA, 4 on CB' in text
 
 
 def test_centroid_sees_roles_through_the_wiring(tmp_path):
     layout, top = gds.read(cases.write(cases.reference(), tmp_path / 'pair.gds'))
-    grouped = centroid.roles(gds.devices(layout, top))
-    assert sorted((role, len(units)) for role, units in grouped.items()) == [
-        ('A', 4), ('B', 4), ('dummy', 4)]
+    (array,) = gds.arrays(layout, top)
+    terminal, grouped = centroid.roles(array.devices)
+    assert terminal == 'C'
+    assert sorted((role, len(units)) for role, units in grouped.items()) == [('CA', 4), ('CB', 4)]
+    assert sum(centroid.is_dummy(device) for device in array.devices) == 4
+
+
+def test_centroid_of_an_a_unit_at_the_row_end(tmp_path):
+    result, text = run('centroid', cases.unit_to_row_end(), tmp_path)
+    assert result == 'FAIL' and '-6000.00 nm in x' in text
+
+
+# ROLES FROM ANOTHER TERMINAL
+def test_roles_from_the_bases_where_the_collectors_are_shared(tmp_path):
+    result, text = run('centroid', cases.share_collectors(cases.reference()), tmp_path)
+    assert result == 'PASS' and 'roles from B: 4 on BA, 4 on BB' in text
+
+
+def test_shared_collectors_with_the_b_units_moved(tmp_path):
+    generated = cases.shift_role(cases.share_collectors(cases.reference()), 'B', 10, 0)
+    result, text = run('centroid', generated, tmp_path)
+    assert result == 'FAIL' and 'roles from B' in text and '+10.00 nm in x' in text
+
+
+def test_unlabelled_roles_are_an_error(tmp_path):
+    result, text = run('centroid', cases.drop_labels(cases.reference()), tmp_path)
+    assert result == 'ERROR' and 'unlabelled net' in text
 
 
 # DUMMIES
@@ -87,10 +116,92 @@ def test_ring_contact_reach(gap, status, tmp_path):
     assert result == status, text
 
 
+# ARRAYS AT ANY DEPTH
+@pytest.mark.parametrize('levels', [1, 2])
+@pytest.mark.parametrize('check', sorted(cli.CHECKS))
+def test_nested_reference_pair_passes(check, levels, tmp_path):
+    path = cases.write_layout(cases.nest(cases.reference(), levels), tmp_path / 'nested.gds')
+    result, text, _ = cli.run(check, path)
+    assert result == 'PASS', text
+    assert f'level{levels}/' in text and text.count('npn_pair@') == 1
+
+
+@pytest.mark.parametrize('levels', [1, 2])
+def test_nested_pair_with_an_a_unit_at_the_row_end(levels, tmp_path):
+    path = cases.write_layout(cases.nest(cases.unit_to_row_end(), levels), tmp_path / 'nested.gds')
+    assert cli.run('centroid', path)[0] == 'FAIL'
+    assert cli.run('dummies', path)[0] == 'PASS'
+    assert cli.run('ring', path)[0] == 'PASS'
+
+
+@pytest.mark.parametrize('offsets, status, worst', [
+    ((10, 20), 'FAIL', 20), ((20, 10), 'FAIL', 20),
+    ((5, 10), 'FAIL', 10), ((10, 5), 'FAIL', 10),
+    ((0, 5), 'PASS', 5), ((5, 0), 'PASS', 5),
+])
+def test_two_arrays_report_the_worse(offsets, status, worst, tmp_path):
+    pairs = cases.pairs_in_one_layout(2)
+    for generated, dx in zip(pairs, offsets):
+        cases.shift_role(generated, 'B', dx, 0)
+    path = cases.write_layout(cases.parent_of(pairs), tmp_path / 'two.gds')
+    result, text, results = cli.run('centroid', path)
+    assert result == status
+    named = f'pair{offsets.index(worst) + 1}@{80 * offsets.index(worst)},0'
+    assert f'worst of 2 arrays is parent/{named}: ' in text and f'+{worst}.00 nm in x' in text
+    assert [entry[1] for entry in results] == ['parent/pair1@0,0', 'parent/pair2@80,0']
+
+
+@pytest.mark.parametrize('broken', [0, 1])
+def test_an_array_that_cannot_be_judged_makes_the_layout_an_error(broken, tmp_path):
+    pairs = cases.pairs_in_one_layout(2)
+    cases.drop_labels(pairs[broken])
+    cases.shift_role(pairs[1 - broken], 'B', 10, 0)
+    path = cases.write_layout(cases.parent_of(pairs), tmp_path / 'two.gds')
+    result, text, _ = cli.run('centroid', path)
+    assert result == 'ERROR' and f'pair{broken + 1}@' in text
+
+
+def test_one_cell_placed_twice_is_reported_at_both_places(tmp_path):
+    generated = cases.shift_role(cases.reference(), 'B', 10, 0)
+    layout = generated.layout
+    parent = layout.create_cell('parent')
+    for x in (0, 80000):
+        parent.insert(cases.db.CellInstArray(generated.cell.cell_index(), cases.db.Trans(x, 0)))
+    result, _, results = cli.run('centroid', cases.write_layout(layout, tmp_path / 'twice.gds'))
+    assert result == 'FAIL'
+    assert [(entry[0], entry[1]) for entry in results] == [
+        ('FAIL', 'parent/npn_pair@0,0'), ('FAIL', 'parent/npn_pair@80,0')]
+
+
+@pytest.mark.parametrize('check', sorted(cli.CHECKS))
+def test_parent_without_an_array_is_an_error(check, tmp_path):
+    layout = cases.pdk.new_layout()
+    parent = layout.create_cell('parent')
+    child = layout.create_cell('child')
+    cases.draw.box(child, 'Metal1', 0, 0, 1000, 1000)
+    parent.insert(cases.db.CellInstArray(child.cell_index(), cases.db.Trans(0, 0)))
+    result, text, _ = cli.run(check, cases.write_layout(layout, tmp_path / 'parent.gds'))
+    assert result == 'ERROR' and 'no matched array' in text
+
+
+def test_command_line_on_a_pair_two_levels_down(tmp_path):
+    good = cases.write_layout(cases.nest(cases.reference(), 2), tmp_path / 'good.gds')
+    bad = cases.write_layout(cases.nest(cases.unit_to_row_end(), 2), tmp_path / 'bad.gds')
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+    def command(*paths):
+        return subprocess.run([sys.executable, '-m', 'hakmatchcells.checks', 'centroid', *paths], cwd=root,
+                              capture_output=True, text=True, timeout=120)
+
+    passed, failed = command(good), command(bad)
+    assert passed.returncode == 0 and passed.stdout.startswith('PASS centroid good: level2/level1@50,20/')
+    assert failed.returncode == 1 and failed.stdout.startswith('FAIL centroid bad: level2/level1@50,20/')
+
+
 # INPUTS
 @pytest.mark.parametrize('check', sorted(cli.CHECKS))
 def test_missing_layout_is_an_error(check, tmp_path):
-    result, text = cli.run(check, str(tmp_path / 'none.gds'))
+    result, text, _ = cli.run(check, str(tmp_path / 'none.gds'))
     assert result == 'ERROR' and 'no such layout' in text
 
 
@@ -100,7 +211,7 @@ def test_garbled_layout_is_an_error(check, tmp_path):
     data = open(path, 'rb').read()
     with open(path, 'wb') as out:
         out.write(data[:len(data) // 3])
-    result, text = cli.run(check, path)
+    result, text, _ = cli.run(check, path)
     assert result == 'ERROR', text
 
 

@@ -64,7 +64,7 @@ def test_reference_pair_views(tmp_path):
 def test_other_sizes_pass_the_own_checks(changes, tmp_path):
     path = cases.write(pair.npn_pair(**changes), tmp_path / 'pair.gds')
     for check in sorted(checks.CHECKS):
-        status, text = checks.run(check, path)
+        status, text, _ = checks.run(check, path)
         assert status == 'PASS', text
 
 

@@ -4,12 +4,12 @@ from . import gds
 SUPPLY = 'VSS'
 
 
-def judge(layout, top):
-    found = gds.devices(layout, top)
-    if not found:
-        raise gds.CheckError(f'{top.name}: no device found')
+def judge(array):
+    """(passed, text, score): score is the number of row ends without a dummy."""
+    if not array.devices:
+        raise gds.CheckError('no device found')
     rows = {}
-    for device in found:
+    for device in array.devices:
         rows.setdefault(device.y, []).append(device)
     misses = []
     for y, row in sorted(rows.items()):
@@ -20,5 +20,5 @@ def judge(layout, top):
                 misses.append(f'the {end} end of the row at y = {y} nm ({device.kind} at x = '
                               f'{device.x} nm) has {", ".join(off)} off {SUPPLY}')
     if misses:
-        return False, '; '.join(misses)
-    return True, f'{len(rows)} rows, each ending in a dummy at both ends with every terminal on {SUPPLY}'
+        return False, '; '.join(misses), len(misses)
+    return True, f'{len(rows)} rows, each ending in a dummy at both ends with every terminal on {SUPPLY}', 0

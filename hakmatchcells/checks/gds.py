@@ -1,4 +1,4 @@
-"""Reading a built layout: its devices, their pins and the nets that the pins reach."""
+"""Reading a built layout: its matched arrays at any depth, their devices, and the nets that the pins reach."""
 import os
 from dataclasses import dataclass
 
@@ -24,9 +24,9 @@ DEVICE_PINS = {
 @dataclass
 class Device:
     kind: str
-    x: int            # placed origin, nm
+    x: int            # placed origin in the array's frame, nm
     y: int
-    bbox: object      # db.Box of the placed instance
+    bbox: object      # db.Box of the placed device in the array's frame
     pins: dict        # terminal -> db.Point at the middle of its pin shape
     nets: dict        # terminal -> net name, '' where the net has no label
 
@@ -69,7 +69,7 @@ def _netlist(layout, top):
 
 
 class Nets:
-    """The connectivity of the metal stack, with the net names that labels give."""
+    """The connectivity of the metal stack below one cell, with the net names that its labels give."""
 
     def __init__(self, layout, top):
         self.l2n, self.layers = _netlist(layout, top)
@@ -79,24 +79,71 @@ class Nets:
         return net.expanded_name() if net is not None and net.name else ''
 
 
-def devices(layout, top, nets=None):
-    """Every known kit device placed directly in the top cell, with the nets of its pins."""
-    nets = nets or Nets(layout, top)
+@dataclass
+class Array:
+    """A matched array: a cell that places kit devices itself, at one of its places in the layout."""
+    path: str         # top cell, then each placement down to the array as CELL@X,Y (um)
+    cell: object
+    devices: list     # in the array's own frame, with the nets that its own labels give
+    nets: object      # Nets of the array's cell
+
+
+def _placements(instance):
+    """Each placement of an instance, a plain one or each member of an instance array."""
+    return list(instance.cell_inst.each_cplx_trans())
+
+
+def devices(layout, cell, nets=None):
+    """Every known kit device that the cell places itself, in its own frame, with the nets of its pins."""
+    nets = nets or Nets(layout, cell)
     found = []
-    for instance in top.each_inst():
-        cell = instance.cell
-        kind = kind_of(cell)
+    for instance in cell.each_inst():
+        device_cell = instance.cell
+        kind = kind_of(device_cell)
         if kind is None:
             continue
-        trans = instance.trans
-        pins, names = {}, {}
-        for terminal, pin_layer, index in DEVICE_PINS[kind]:
-            boxes = sorted((shape.bbox() for shape in cell.shapes(pdk.layer(layout, pin_layer)).each()),
-                           key=lambda box: (box.bottom, box.left))
-            if not boxes:
-                raise CheckError(f'{cell.name} has no {pin_layer} shape for its {terminal} pin')
-            point = trans * boxes[index].center()
-            pins[terminal] = point
-            names[terminal] = nets.name_at(pin_layer.split('.')[0], point)
-        found.append(Device(kind, trans.disp.x, trans.disp.y, instance.bbox(), pins, names))
+        for trans in _placements(instance):
+            pins, names = {}, {}
+            for terminal, pin_layer, index in DEVICE_PINS[kind]:
+                boxes = sorted((shape.bbox() for shape in device_cell.shapes(pdk.layer(layout, pin_layer)).each()),
+                               key=lambda box: (box.bottom, box.left))
+                if not boxes:
+                    raise CheckError(f'{device_cell.name} has no {pin_layer} shape for its {terminal} pin')
+                point = trans * boxes[index].center()
+                pins[terminal] = point
+                names[terminal] = nets.name_at(pin_layer.split('.')[0], point)
+            found.append(Device(kind, trans.disp.x, trans.disp.y, device_cell.bbox().transformed(trans),
+                                pins, names))
+    return found
+
+
+def arrays(layout, top):
+    """Every matched array at any depth below the top cell, once for each place where it sits.
+
+    Each array is read on its own cell, so its devices, roles and ring are those that the array's
+    own shapes and labels give; a cell placed twice is read once and reported at both places."""
+    read_cells = {}
+    found = []
+
+    def visit(cell, path):
+        if cell.cell_index() not in read_cells:
+            if any(kind_of(instance.cell) for instance in cell.each_inst()):
+                nets = Nets(layout, cell)
+                read_cells[cell.cell_index()] = (devices(layout, cell, nets), nets)
+            else:
+                read_cells[cell.cell_index()] = None
+        if read_cells[cell.cell_index()]:
+            placed, nets = read_cells[cell.cell_index()]
+            found.append(Array(path, cell, placed, nets))
+        for instance in cell.each_inst():
+            child = instance.cell
+            if kind_of(child):
+                continue
+            for trans in _placements(instance):
+                visit(child, f'{path}/{child.name}@{trans.disp.x / 1000:g},{trans.disp.y / 1000:g}')
+
+    visit(top, top.name)
+    if not found:
+        raise CheckError(f'{top.name}: no matched array (no cell at any depth places a kit device '
+                         f'of the kinds {", ".join(DEVICE_PINS)})')
     return found

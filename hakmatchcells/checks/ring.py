@@ -25,17 +25,22 @@ def holds(polygon, boxes):
     return None
 
 
-def judge(layout, top):
-    nets = gds.Nets(layout, top)
-    found = gds.devices(layout, top, nets)
+def judge(array):
+    """(passed, text, score): score is 1 where the ring fails and 0 where it passes."""
+    passed, text = _judge(array)
+    return passed, text, 0 if passed else 1
+
+
+def _judge(array):
+    layout, top, nets, found = array.cell.layout(), array.cell, array.nets, array.devices
     if not found:
-        raise gds.CheckError(f'{top.name}: no device found')
+        raise gds.CheckError('no device found')
 
     # p+ outside the devices, whose own diffusions are theirs
     plus = (drawn(layout, top, 'Activ', False) & drawn(layout, top, 'pSD', False)).merged()
     rings = [polygon for polygon in plus.each() if holds(polygon, [d.bbox for d in found])]
     if not rings:
-        return False, f'no closed p+ ring in {top.name} holds all {len(found)} devices'
+        return False, f'no closed p+ ring holds all {len(found)} devices'
     if len(rings) > 1:
         return False, f'{len(rings)} closed p+ rings hold all devices; one is expected'
     ring = db.Region(rings[0])

@@ -1,4 +1,6 @@
 """Layouts for the own checks: the reference pair, changed in one known way each."""
+from unittest import mock
+
 import klayout.db as db
 
 from hakmatchcells import draw, pdk
@@ -13,8 +15,78 @@ def reference(**changes):
 
 
 def write(generated, path):
-    generated.layout.write(str(path))
+    return write_layout(generated.layout, path)
+
+
+def write_layout(layout, path):
+    layout.write(str(path))
     return str(path)
+
+
+def unit_to_row_end(**changes):
+    """The reference pair with the first A unit of the bottom row moved to the end of that row,
+    before its dummy, and wired as an A unit there (the change of the pair_unit_to_row_end fault)."""
+    check_parameters = pair.check_parameters
+
+    def moved(*args):
+        grid, sizes = check_parameters(*args)
+        first = grid[0]
+        last = len(first) - 2
+        index = first.index('A')
+        grid[0] = first[:index] + first[index + 1:last + 1] + ['A'] + first[last + 1:]
+        return grid, sizes
+
+    with mock.patch.object(pair, 'check_parameters', moved):
+        return reference(**changes)
+
+
+# PLACEMENTS IN A HIERARCHY
+NESTED_AT = db.Trans(db.Trans.R90, 50000, 20000)
+
+
+def nest(generated, levels, trans=NESTED_AT):
+    """The layout with the pair `levels` cells down, each level placing the one below at trans."""
+    layout = generated.layout
+    child = generated.cell
+    for level in range(levels):
+        parent = layout.create_cell(f'level{level + 1}')
+        parent.insert(db.CellInstArray(child.cell_index(), trans))
+        child = parent
+    return layout
+
+
+def parent_of(pairs, pitch=80000):
+    """One parent cell placing the given pair cells side by side, in the order given."""
+    layout = pairs[0].layout
+    parent = layout.create_cell('parent')
+    for i, generated in enumerate(pairs):
+        parent.insert(db.CellInstArray(generated.cell.cell_index(), db.Trans(i * pitch, 0)))
+    return layout
+
+
+def pairs_in_one_layout(count):
+    layout = pdk.new_layout()
+    return [pair.npn_pair(name=f'pair{i + 1}', layout=layout, n=4, rows=2) for i in range(count)]
+
+
+def drop_labels(generated):
+    """Delete every label of the pair, so that no net has a name."""
+    for name in pdk.LAYERS:
+        if name.endswith('.text'):
+            generated.cell.shapes(pdk.layer(generated.layout, name)).clear()
+    return generated
+
+
+def share_collectors(generated):
+    """Join the CA and CB trunks on Metal5, as a quad pair shares its collectors across its pairs."""
+    layout, cell = generated.layout, generated.cell
+    labels = {shape.text.string: shape.text.trans.disp
+              for shape in cell.shapes(pdk.layer(layout, 'Metal4.text')).each()}
+    a, b = labels['CA'], labels['CB']
+    for point in (a, b):
+        draw.via_array(cell, 'Via4', point.x, point.y)
+    draw.box(cell, 'Metal5', a.x - 250, a.y - 250, b.x + 250, b.y + 250)
+    return generated
 
 
 def instances(generated):
