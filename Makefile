@@ -13,9 +13,17 @@ GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/spice/%.spice)
 SOURCES := $(wildcard hakmatchcells/*.py hakmatchcells/*/*.py)
 
-.PHONY: all views netlists check check-centroid check-dummies check-ring test signoff ci clean
+.PHONY: all install views netlists check check-centroid check-dummies check-ring test signoff ci clean
 
-all: views netlists
+all: install views netlists
+
+# INSTALL
+# the package in place, with what the library and its tests import; redone when pyproject.toml changes
+install: $(BUILD)/installed
+
+$(BUILD)/installed: pyproject.toml
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	@mkdir -p $(BUILD) && touch $@
 
 # VIEWS
 views: $(GDS)

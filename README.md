@@ -7,7 +7,7 @@ hakmatchcells is a Python library of matched layout primitives for the IHP SG13G
 | part | state |
 | --- | --- |
 | npn13G2 pair generator (`hakmatchcells.primitives.pair`) | built; reference instance `npn_pair` (4 units per side, 2 rows, ABBA over BAAB) and two more sizes signed off in DRC and LVS |
-| own checks: centroid, dummies, ring (`hakmatchcells.checks`) | built, with tests |
+| own checks: centroid, dummies, ring (`hakmatchcells.checks`) | built, with tests; they judge matched arrays at any depth of the hierarchy |
 | NMOS tail mirror, rppd segment array, own rule measurements | not built yet |
 | comparator, ladder, encoder, converter top | not built yet |
 
@@ -15,16 +15,28 @@ Everything that is not built or not met yet is listed in `signoff/pending`, one 
 
 ## Setting up and running
 
-On a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the tools listed below:
+On a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the tools listed below, in a fresh clone:
 
 ```sh
-python3 -m pip install -e ".[test]"     # set up
-make ci                                  # build the views, run the own checks, the tests and signoff
+make        # set up and build: installs the package and what it and its tests import, then every layout, netlist and view into build/
+make ci     # the tests: the own checks, pytest and signoff on both configurations
 ```
 
-`make ci` runs `make all` (layouts into `build/gds/`, netlists of the schematics and testbenches into `build/spice/`), `make check` (the own centroid, dummies and ring checks on every built layout), `make test` (pytest) and `signoff run` on `signoff/primitives.toml` and `signoff/flash4.toml`. CI runs the same through `.ci/run`, which also installs what is missing.
+`make` installs the package in place (`pip install -e ".[test]"`, redone when `pyproject.toml` changes), builds the layouts into `build/gds/`, the generated schematics and symbols into `build/xschem/`, and the netlists of the schematics and testbenches into `build/spice/`. `make ci` runs the same build, `make check` (the own centroid, dummies and ring checks on every built layout), `make test` (pytest) and `signoff run` on `signoff/primitives.toml` and `signoff/flash4.toml`. CI runs both commands through `.ci/run`, which also installs the system packages that are missing.
 
 `python -m hakmatchcells.build NAME --out build` builds one reference instance, and `python -m hakmatchcells.checks centroid|dummies|ring LAYOUT.gds` runs one own check.
+
+## Own checks
+
+Each own check finds the matched arrays of a layout at any depth. A matched array is a cell that places kit devices itself (npn13G2 so far). Every array is judged on its own cell, with the nets that its own labels give, and once for each place where it sits, named by its instance path from the top cell (`CELL@X,Y`, the placement in um). The worst array decides the layout's verdict: an ERROR over a FAIL over a PASS, then the larger offset or the more misses.
+
+| check | passes when |
+| --- | --- |
+| centroid | the units of every role share one centroid within one grid step (5 nm) in x and y. The roles are the nets on one device terminal, the one that splits the active units into the most roles (ties go to the collector, then the base), so a pair takes them from its collectors and a quad pair, whose collectors are shared, from its bases |
+| dummies | every row of the array begins and ends with a device whose terminals are all on VSS |
+| ring | one closed p+ ring on VSS holds every device of the array, with Metal1 over all of it and a contact within 1 um of every part |
+
+A layout with no matched array, a device whose role terminal is on an unlabelled net, and a missing or unreadable file are ERROR, never a pass.
 
 ## Required tools
 
@@ -33,7 +45,7 @@ make ci                                  # build the views, run the own checks, 
 | `signoff` | the project's sign-off: the kit's KLayout DRC deck, LVS (Magic and netgen), extraction and the benches at every corner and Monte Carlo sample, judged against the locked specification in `signoff/*.limits.toml` |
 | xschem | netlists the schematics and testbenches with the kit's xschemrc |
 | ngspice, Magic, netgen, KLayout | run by signoff |
-| Python 3.9 or newer with `klayout` and `psutil` (the kit's PCell library imports it) | the generators and the own checks |
+| Python 3.9 or newer with pip; `make` installs `klayout`, `psutil` (the kit's PCell library imports it) and `pytest` | the generators, the own checks and the tests |
 | GNU make, patch | the flow; signoff plants the fault patches with patch |
 
 The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
