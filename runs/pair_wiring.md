@@ -21,6 +21,16 @@ Even if every A unit sat at the far end of its bus and every B unit at the near 
 
 The base current of a unit at 5 uA is a few nA, and the Metal2 straps and Metal3 buses between the base pins and the trunk are a few Ohm, so the base wiring moves the offset by nanovolts.
 
+## The other two sizes
+
+signoff also draws `npn_pair_r4` (8 units per side in 4 rows) and `npn_pair_nx2` (4 units per side, Nx = 2) without wire resistance. No bench measures them, so their bound is worked at the reference bench's 5 uA per unit, from the layouts that `python -m hakmatchcells.build` draws with the generator of commit f3cd29c, and scales with the unit current.
+
+`npn_pair_r4` repeats the reference row four times (ABBA, BAAB, ABBA, BAAB), with the same 6 um pitch and the same buses, so each pair of rows cancels the emitter bus as above. Its Metal4 emitter trunk is fed at the top: the segments between rows carry 60, 40 and 20 uA and shift rows 2, 1 and 0 by 70, 117 and 140 uV against row 3. Each row holds two A and two B units, so these shifts cancel too; what remains is the change of the bus drops with the row current, at most 0.5 % (140 uV over VT) of the 3.8 uV difference between the A and B means of one row, under 20 nV. Even if every A unit sat at the far end of row 0 and every B unit at the near end of row 3, the difference would be 37.7 - 15.1 + 140 = 163 uV, two thirds of 0.25 mV.
+
+`npn_pair_nx2` has the reference's two rows at a 7.85 um pitch. One bus segment is 11.2 squares, 0.987 Ohm, so the drops from the trunk are 19.7, 34.5, 44.4 and 49.3 uV. The bottom row holds A at the nearest and farthest places (mean 34.5 uV) and B between them (39.5 uV), the top row the other way round, and both sides average 37.0 uV. The trunk between the rows shifts one row by 23 uV as in the reference and cancels in the same way. Even if every A unit sat at the far end and every B unit at the near end, the difference would be 49.3 - 19.7 + 23 = 53 uV.
+
+The base currents of both sizes are a few nA per unit, as in the reference, so their base wiring moves the offset by nanovolts.
+
 ## Result
 
-The wiring resistance that signoff leaves out moves the systematic offset of the reference pair by less than 0.05 mV, against the row's 0.25 mV. The row stays listed with a 'tool:' reason in signoff/pending.
+The wiring resistance that signoff leaves out moves the systematic offset of the reference pair by less than 0.05 mV, against the row's 0.25 mV. For `npn_pair_r4` and `npn_pair_nx2` the first-order offset from the wiring is zero by the same symmetries, and a placement with every A unit at the far end and every B unit at the near end would move it by at most 0.16 mV and 0.05 mV. The three cells stay listed in signoff/pending as `hakmatchcells:tool:npn_pair_wire_resistance`, `hakmatchcells:tool:npn_pair_r4_wire_resistance` and `hakmatchcells:tool:npn_pair_nx2_wire_resistance`, each with a 'tool:' reason.
