@@ -9,6 +9,18 @@ from hakmatchcells.checks import __main__ as cli
 from hakmatchcells.checks import centroid, gds
 
 
+@pytest.fixture(scope='module')
+def unit_at_row_end(tmp_path_factory):
+    """(layout, top cell) of the reference pair built with the pair_unit_to_row_end fault patch."""
+    return cases.planted('pair_unit_to_row_end', tmp_path_factory.mktemp('planted'))
+
+
+def nested(layout_and_top, levels, path):
+    """Write a copy of the layout with its top cell placed `levels` cells down; the file's path."""
+    layout = layout_and_top[0].dup()
+    return cases.write_layout(cases.nest(layout, layout.cell(layout_and_top[1].name), levels), path)
+
+
 def run(check, generated, tmp_path):
     status, text, _ = cli.run(check, cases.write(generated, tmp_path / 'case.gds'))
     return status, text
@@ -45,8 +57,8 @@ def test_centroid_sees_roles_through_the_wiring(tmp_path):
     assert sum(centroid.is_dummy(device) for device in array.devices) == 4
 
 
-def test_centroid_of_an_a_unit_at_the_row_end(tmp_path):
-    result, text = run('centroid', cases.unit_to_row_end(), tmp_path)
+def test_centroid_of_an_a_unit_at_the_row_end(unit_at_row_end, tmp_path):
+    result, text, _ = cli.run('centroid', nested(unit_at_row_end, 0, tmp_path / 'case.gds'))
     assert result == 'FAIL' and '-6000.00 nm in x' in text
 
 
@@ -120,15 +132,16 @@ def test_ring_contact_reach(gap, status, tmp_path):
 @pytest.mark.parametrize('levels', [1, 2])
 @pytest.mark.parametrize('check', sorted(cli.CHECKS))
 def test_nested_reference_pair_passes(check, levels, tmp_path):
-    path = cases.write_layout(cases.nest(cases.reference(), levels), tmp_path / 'nested.gds')
+    generated = cases.reference()
+    path = nested((generated.layout, generated.cell), levels, tmp_path / 'nested.gds')
     result, text, _ = cli.run(check, path)
     assert result == 'PASS', text
     assert f'level{levels}/' in text and text.count('npn_pair@') == 1
 
 
 @pytest.mark.parametrize('levels', [1, 2])
-def test_nested_pair_with_an_a_unit_at_the_row_end(levels, tmp_path):
-    path = cases.write_layout(cases.nest(cases.unit_to_row_end(), levels), tmp_path / 'nested.gds')
+def test_nested_pair_with_an_a_unit_at_the_row_end(levels, unit_at_row_end, tmp_path):
+    path = nested(unit_at_row_end, levels, tmp_path / 'nested.gds')
     assert cli.run('centroid', path)[0] == 'FAIL'
     assert cli.run('dummies', path)[0] == 'PASS'
     assert cli.run('ring', path)[0] == 'PASS'
@@ -184,9 +197,10 @@ def test_parent_without_an_array_is_an_error(check, tmp_path):
     assert result == 'ERROR' and 'no matched array' in text
 
 
-def test_command_line_on_a_pair_two_levels_down(tmp_path):
-    good = cases.write_layout(cases.nest(cases.reference(), 2), tmp_path / 'good.gds')
-    bad = cases.write_layout(cases.nest(cases.unit_to_row_end(), 2), tmp_path / 'bad.gds')
+def test_command_line_on_a_pair_two_levels_down(unit_at_row_end, tmp_path):
+    generated = cases.reference()
+    good = nested((generated.layout, generated.cell), 2, tmp_path / 'good.gds')
+    bad = nested(unit_at_row_end, 2, tmp_path / 'bad.gds')
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
     def command(*paths):

@@ -1,5 +1,8 @@
 """Layouts for the own checks: the reference pair, changed in one known way each."""
-from unittest import mock
+import os
+import shutil
+import subprocess
+import sys
 
 import klayout.db as db
 
@@ -23,31 +26,31 @@ def write_layout(layout, path):
     return str(path)
 
 
-def unit_to_row_end(**changes):
-    """The reference pair with the first A unit of the bottom row moved to the end of that row,
-    before its dummy, and wired as an A unit there (the change of the pair_unit_to_row_end fault)."""
-    check_parameters = pair.check_parameters
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-    def moved(*args):
-        grid, sizes = check_parameters(*args)
-        first = grid[0]
-        last = len(first) - 2
-        index = first.index('A')
-        grid[0] = first[:index] + first[index + 1:last + 1] + ['A'] + first[last + 1:]
-        return grid, sizes
 
-    with mock.patch.object(pair, 'check_parameters', moved):
-        return reference(**changes)
+def planted(fault, folder, name='npn_pair'):
+    """(layout, top cell) of a reference instance built by a copy of the package with the fault
+    patch tests/faults/FAULT.patch applied to the copy, as signoff plants it."""
+    copy = os.path.join(folder, 'copy')
+    shutil.copytree(os.path.join(ROOT, 'hakmatchcells'), os.path.join(copy, 'hakmatchcells'),
+                    ignore=shutil.ignore_patterns('__pycache__'))
+    subprocess.run(['patch', '-s', '-p1', '-i', os.path.join(ROOT, 'tests', 'faults', f'{fault}.patch')],
+                   cwd=copy, check=True, timeout=60)
+    env = dict(os.environ, PYTHONPATH=copy)
+    subprocess.run([sys.executable, '-m', 'hakmatchcells.build', name, '--out', 'build'], cwd=copy,
+                   env=env, check=True, capture_output=True, timeout=300)
+    layout = db.Layout()
+    layout.read(os.path.join(copy, 'build', 'gds', f'{name}.gds'))
+    return layout, layout.top_cell()
 
 
 # PLACEMENTS IN A HIERARCHY
 NESTED_AT = db.Trans(db.Trans.R90, 50000, 20000)
 
 
-def nest(generated, levels, trans=NESTED_AT):
-    """The layout with the pair `levels` cells down, each level placing the one below at trans."""
-    layout = generated.layout
-    child = generated.cell
+def nest(layout, child, levels, trans=NESTED_AT):
+    """The layout with the cell `levels` cells down, each level placing the one below at trans."""
     for level in range(levels):
         parent = layout.create_cell(f'level{level + 1}')
         parent.insert(db.CellInstArray(child.cell_index(), trans))
