@@ -4,9 +4,9 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 BUILD := build
-PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2
-SCHEMATICS := npn_pair
-BENCHES := tb_pair
+PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2 nmos_mirror nmos_mirror_vbn
+SCHEMATICS := npn_pair nmos_mirror
+BENCHES := tb_pair tb_mirror
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
@@ -32,13 +32,13 @@ $(BUILD)/gds/%.gds $(BUILD)/spice/%.gen.spice: $(SOURCES)
 	$(PYTHON) -m hakmatchcells.build $* --out $(BUILD)
 
 # NETLISTS
-# the reference instance is checked against its committed schematic, which signoff's rebuilt
+# each reference instance is checked against its committed schematic, which signoff's rebuilt
 # check keeps equal to what the generator writes; other sizes against the generator's netlist
 netlists: $(NETLISTS)
 
-$(BUILD)/spice/npn_pair.spice: xschem/npn_pair.sch xschem/npn_pair.sym
+$(SCHEMATICS:%=$(BUILD)/spice/%.spice): $(BUILD)/spice/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
-	cd xschem && $(XSCHEM) --tcl 'set top_is_subckt 1' -o $(abspath $(BUILD)/spice) npn_pair.sch
+	cd xschem && $(XSCHEM) --tcl 'set top_is_subckt 1' -o $(abspath $(BUILD)/spice) $*.sch
 	@test -s $@
 
 $(BUILD)/spice/tb_%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym)

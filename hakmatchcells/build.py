@@ -3,12 +3,16 @@ import argparse
 import os
 import sys
 
-from .primitives import pair
+from .primitives import mirror, pair
 
 REFERENCE = {
     'npn_pair': (pair.npn_pair, dict(n=4, rows=2, pattern='ABBA')),
     'npn_pair_r4': (pair.npn_pair, dict(n=8, rows=4, pattern='ABBA')),
     'npn_pair_nx2': (pair.npn_pair, dict(n=4, rows=2, pattern='ABBA', nx=2)),
+    # units of 4/2 um: each output is W/L = 16/2, as deep in inversion as 8/1 at 40 uA but with
+    # four times the gate area for matching
+    'nmos_mirror': (mirror.nmos_mirror, dict(reference=2, outputs=(4, 4), w=4.0, l=2.0, fingers=2)),
+    'nmos_mirror_vbn': (mirror.nmos_mirror, dict(reference=0, outputs=(4, 4), w=4.0, l=2.0, fingers=2)),
 }
 
 

@@ -12,6 +12,7 @@ DBU_UM = 0.001
 LAYERS = {
     'Activ': (1, 0),
     'GatPoly': (5, 0),
+    'GatPoly.pin': (5, 2),
     'Cont': (6, 0),
     'nSD': (7, 0),
     'Metal1': (8, 0),
@@ -35,6 +36,7 @@ LAYERS = {
     'Metal5': (67, 0),
     'Metal5.text': (67, 25),
     'TopMetal2': (134, 0),
+    'PolyRes': (128, 0),
 }
 
 # the kit's rules that the generators draw to, in nm

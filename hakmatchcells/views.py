@@ -12,6 +12,12 @@ KIT_DEVICES = {
         'props': ('model=npn13G2', 'spiceprefix=X'),
         'spice': 'X{name} {pins} npn13G2 Nx={Nx}',
     },
+    'sg13_lv_nmos': {
+        'symbol': 'sg13g2_pr/sg13_lv_nmos.sym',
+        'pins': (('D', 20, -30), ('G', -20, 0), ('S', 20, 30), ('B', 20, 0)),
+        'props': ('model=sg13_lv_nmos', 'spiceprefix=X'),
+        'spice': 'X{name} {pins} sg13_lv_nmos w={w} l={l} ng={ng} m={m}',
+    },
 }
 
 

@@ -7,6 +7,7 @@ SUPPLY = 'VSS'
 # terminals that can name a unit's role, in the order that breaks a tie
 ROLE_TERMINALS = {
     'npn13G2': ('C', 'B', 'E'),
+    'nmos': ('D', 'G', 'S'),
 }
 
 

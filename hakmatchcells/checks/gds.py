@@ -18,6 +18,7 @@ STACK = [('Metal1', 'Via1'), ('Metal2', 'Via2'), ('Metal3', 'Via3'), ('Metal4', 
 # kit PCells that the checks know, with the pin layer and order of their terminals
 DEVICE_PINS = {
     'npn13G2': (('C', 'Metal1.pin', -1), ('B', 'Metal1.pin', 0), ('E', 'Metal2.pin', 0)),
+    'nmos': (('S', 'Metal1.pin', 0), ('D', 'Metal1.pin', 1), ('G', 'GatPoly.pin', 0)),
 }
 
 
@@ -64,6 +65,17 @@ def _netlist(layout, top):
             l2n.connect(layers[metal], layers[via])
     for (_, via), (upper, _) in zip(STACK, STACK[1:]):
         l2n.connect(layers[via], layers[upper])
+
+    # gates reach Metal1 through Cont. Activ stays out because it would join source and drain,
+    # and PolyRes is cut out of GatPoly so that a resistor body never joins its ends.
+    poly = l2n.make_layer(pdk.layer(layout, 'GatPoly'), 'GatPoly_drawn')
+    layers['GatPoly'] = poly - l2n.make_layer(pdk.layer(layout, 'PolyRes'), 'PolyRes')
+    l2n.register(layers['GatPoly'], 'GatPoly')
+    layers['Cont'] = l2n.make_layer(pdk.layer(layout, 'Cont'), 'Cont')
+    l2n.connect(layers['GatPoly'])
+    l2n.connect(layers['Cont'])
+    l2n.connect(layers['GatPoly'], layers['Cont'])
+    l2n.connect(layers['Cont'], layers['Metal1'])
     l2n.extract_netlist()
     return l2n, layers
 
