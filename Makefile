@@ -4,9 +4,9 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 BUILD := build
-PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2
-SCHEMATICS := npn_pair
-BENCHES := tb_pair
+PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2 rppd_array rppd_array_series
+SCHEMATICS := npn_pair rppd_array
+BENCHES := tb_pair tb_segments
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
@@ -39,6 +39,11 @@ netlists: $(NETLISTS)
 $(BUILD)/spice/npn_pair.spice: xschem/npn_pair.sch xschem/npn_pair.sym
 	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
 	cd xschem && $(XSCHEM) --tcl 'set top_is_subckt 1' -o $(abspath $(BUILD)/spice) npn_pair.sch
+	@test -s $@
+
+$(BUILD)/spice/rppd_array.spice: xschem/rppd_array.sch xschem/rppd_array.sym
+	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
+	cd xschem && $(XSCHEM) --tcl 'set top_is_subckt 1' -o $(abspath $(BUILD)/spice) rppd_array.sch
 	@test -s $@
 
 $(BUILD)/spice/tb_%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym)

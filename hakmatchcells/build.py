@@ -3,12 +3,14 @@ import argparse
 import os
 import sys
 
-from .primitives import pair
+from .primitives import pair, segments
 
 REFERENCE = {
     'npn_pair': (pair.npn_pair, dict(n=4, rows=2, pattern='ABBA')),
     'npn_pair_r4': (pair.npn_pair, dict(n=8, rows=4, pattern='ABBA')),
     'npn_pair_nx2': (pair.npn_pair, dict(n=4, rows=2, pattern='ABBA', nx=2)),
+    'rppd_array': (segments.rppd_array, dict(mode='separate', units=2, pattern='ABBA')),
+    'rppd_array_series': (segments.rppd_array, dict(mode='series', segments=8)),
 }
 
 

@@ -12,6 +12,12 @@ KIT_DEVICES = {
         'props': ('model=npn13G2', 'spiceprefix=X'),
         'spice': 'X{name} {pins} npn13G2 Nx={Nx}',
     },
+    'rppd': {
+        'symbol': 'sg13g2_pr/rppd.sym',
+        'pins': (('P', 0, -30), ('M', 0, 30)),
+        'props': ('model=rppd', 'spiceprefix=X', 'b=0', 'm=1'),
+        'spice': 'X{name} {pins} {body} rppd w={w} l={l} m=1 b=0',
+    },
 }
 
 

@@ -38,14 +38,101 @@ def roles(found):
     return best
 
 
+def strings(array):
+    """(kind of roles, {role: [devices]}) of a resistor array, whose roles are its strings.
+
+    Units joined through unlabelled nets form one string, a load, and the role is named by the
+    labelled nets at its ends. Where every unit stands alone and the units form one chain through
+    labelled nets, a ladder, the roles are the mirror pairs of the chain: segment i with segment
+    N-1-i, and a lone middle segment where N is odd."""
+    active = [device for device in array.devices if not is_dummy(device)]
+    if not active:
+        raise gds.CheckError('no active resistor found')
+    layer = array.nets.layers['Metal1']
+    ends = []
+    for device in active:
+        found = {}
+        for terminal, point in device.pins.items():
+            net = array.nets.l2n.probe_net(layer, point)
+            if net is None:
+                raise gds.CheckError(f'{device.kind} at ({device.x}, {device.y}) nm has its {terminal} on no net')
+            found[terminal] = (net.cluster_id, device.nets[terminal])
+        ends.append(found)
+
+    # strings through unlabelled nets
+    owner = list(range(len(active)))
+
+    def root(i):
+        while owner[i] != i:
+            owner[i] = owner[owner[i]]
+            i = owner[i]
+        return i
+
+    users = {}
+    for i, found in enumerate(ends):
+        for net, name in found.values():
+            users.setdefault((net, name), []).append(i)
+    for (net, name), members in users.items():
+        if not name:
+            for i in members[1:]:
+                owner[root(i)] = root(members[0])
+    grouped = {}
+    for i in range(len(active)):
+        grouped.setdefault(root(i), []).append(i)
+    sizes = sorted(len(members) for members in grouped.values())
+
+    if sizes[0] > 1 and len(grouped) > 1:
+        roles = {}
+        for members in grouped.values():
+            labels = sorted({name for i in members for _, name in ends[i].values() if name})
+            roles['/'.join(labels) or f'string at x = {active[members[0]].x} nm'] = [active[i] for i in members]
+        return 'strings', roles
+    if sizes[-1] > 1:
+        raise gds.CheckError(f'the strings of {", ".join(map(str, sizes))} units are neither matched loads '
+                             f'nor one ladder of single segments')
+
+    # one ladder through labelled nets
+    joins = {key: members for key, members in users.items() if len(members) == 2 and key[1] != SUPPLY}
+    neighbours = {i: [] for i in range(len(active))}
+    for first, second in joins.values():
+        neighbours[first].append(second)
+        neighbours[second].append(first)
+    starts = [i for i, around in neighbours.items() if len(around) == 1]
+    if len(active) < 2 or len(starts) != 2 or any(len(around) > 2 for around in neighbours.values()):
+        raise gds.CheckError(f'the {len(active)} active resistors form neither matched loads nor one ladder')
+    chain, previous = [starts[0]], None
+    while len(chain) < len(active):
+        following = [i for i in neighbours[chain[-1]] if i != previous]
+        if not following:
+            raise gds.CheckError(f'the {len(active)} active resistors form more than one chain')
+        previous = chain[-1]
+        chain.append(following[0])
+    count = len(chain)
+    roles = {}
+    for i in range((count + 1) // 2):
+        mirror = count - 1 - i
+        name = f'segment {i}' if i == mirror else f'segments {i} and {mirror}'
+        roles[name] = [active[chain[i]]] + ([active[chain[mirror]]] if mirror != i else [])
+    roles['the whole ladder'] = [active[i] for i in chain]
+    return 'mirror pairs of a ladder', roles
+
+
 def centroid(devices):
     return (sum(d.x for d in devices) / len(devices), sum(d.y for d in devices) / len(devices))
 
 
 def judge(array):
     """(passed, text, score): score is the largest centroid offset in nm."""
-    terminal, grouped = roles(array.devices)
-    names = sorted(grouped)
+    kinds = {device.kind for device in array.devices}
+    if kinds == {'rppd'}:
+        source, grouped = strings(array)
+        if 'the whole ladder' in grouped:
+            names = ['the whole ladder'] + [role for role in grouped if role != 'the whole ladder']
+        else:
+            names = sorted(grouped)
+    else:
+        terminal, grouped = roles(array.devices)
+        source, names = terminal, sorted(grouped)
     reference = centroid(grouped[names[0]])
     worst = (0.0, 'x', names[1])
     for role in names[1:]:
@@ -55,6 +142,6 @@ def judge(array):
                 worst = (delta, axis, role)
     delta, axis, role = worst
     counts = ', '.join(f'{len(grouped[r])} on {r}' for r in names)
-    text = (f'roles from {terminal}: {counts}; the largest centroid offset is {delta:+.2f} nm in {axis} '
+    text = (f'roles from {source}: {counts}; the largest centroid offset is {delta:+.2f} nm in {axis} '
             f'({role} against {names[0]}), limit {TOLERANCE_NM} nm')
     return abs(delta) <= TOLERANCE_NM, text, abs(delta)

@@ -18,6 +18,7 @@ STACK = [('Metal1', 'Via1'), ('Metal2', 'Via2'), ('Metal3', 'Via3'), ('Metal4', 
 # kit PCells that the checks know, with the pin layer and order of their terminals
 DEVICE_PINS = {
     'npn13G2': (('C', 'Metal1.pin', -1), ('B', 'Metal1.pin', 0), ('E', 'Metal2.pin', 0)),
+    'rppd': (('M', 'Metal1.pin', 0), ('P', 'Metal1.pin', -1)),
 }
 
 
