@@ -74,8 +74,11 @@ def strings(array):
             users.setdefault((net, name), []).append(i)
     for (net, name), members in users.items():
         if not name:
-            for i in members[1:]:
-                owner[root(i)] = root(members[0])
+            if len(members) != 2:
+                device = active[members[0]]
+                raise gds.CheckError(f'an unlabelled net at {device.kind} ({device.x}, {device.y}) nm reaches '
+                                     f'{len(members)} active terminals; a join inside a string reaches two')
+            owner[root(members[1])] = root(members[0])
     grouped = {}
     for i in range(len(active)):
         grouped.setdefault(root(i), []).append(i)
@@ -84,8 +87,11 @@ def strings(array):
     if sizes[0] > 1 and len(grouped) > 1:
         roles = {}
         for members in grouped.values():
-            labels = sorted({name for i in members for _, name in ends[i].values() if name})
-            roles['/'.join(labels) or f'string at x = {active[members[0]].x} nm'] = [active[i] for i in members]
+            labels = sorted(name for i in members for _, name in ends[i].values() if name)
+            if len(labels) != 2:
+                raise gds.CheckError(f'the string of {len(members)} units from x = {active[members[0]].x} nm '
+                                     f'has {len(labels)} labelled ends; a load has two')
+            roles['/'.join(labels)] = [active[i] for i in members]
         return 'strings', roles
     if sizes[-1] > 1:
         raise gds.CheckError(f'the strings of {", ".join(map(str, sizes))} units are neither matched loads '
