@@ -79,9 +79,9 @@ def test_reference_ladder_brings_out_every_tap():
 
 def test_joins_inside_a_load_are_unlabelled():
     generated = cases.loads(units=4)
-    labels = {shape.text.string for shape in generated.cell.shapes(
-        cases.pdk.layer(generated.layout, 'Metal1.text')).each()}
-    assert labels == {'PA', 'MA', 'PB', 'MB', 'VSS'}
+    labels = [shape.text.string for name in cases.pdk.LAYERS if name.endswith('.text')
+              for shape in generated.cell.shapes(cases.pdk.layer(generated.layout, name)).each()]
+    assert sorted(labels) == ['MA', 'MB', 'PA', 'PB', 'VSS']
 
 
 def netlist_devices(text):

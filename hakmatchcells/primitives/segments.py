@@ -186,8 +186,8 @@ def rppd_array(name='rppd_array', mode='separate', units=None, segments=None, pa
         top.insert(db.CellInstArray(device.cell_index(), unit.trans()))
 
     # HEAD WIRING
-    # every joined head gets the same Via1 row, Metal2 strap and Via2 array, so that the heads
-    # add equal resistance to every unit
+    # every joined head gets the same Metal1 pad, Via1 rows, Metal2 strap and Via2 array, so that
+    # the heads add equal resistance to every unit
     via_pitch = pdk.RULES['via_size'] + pdk.RULES['via_space']
     head_width = width_nm - 2 * HEAD_INSET
     via_columns = max(1, (head_width - 2 * pdk.RULES['via_endcap'] + pdk.RULES['via_space']) // via_pitch)
@@ -216,12 +216,10 @@ def rppd_array(name='rppd_array', mode='separate', units=None, segments=None, pa
         y = track_y(net.heads[0][1], net.track)
         draw.box(top, 'Metal3', min(lefts), y - TRACK // 2, max(rights), y + TRACK // 2)
 
-        # the label sits on the head itself, so that the named node is the unit's own terminal
-        # and no wiring falls between a port and its unit
+        # the label sits in the middle of the track, so that a ladder tap splits its join evenly
+        # between the two segments, and an end tap carries one head's wiring like half a join
         if net.labelled:
-            column, side = net.heads[0]
-            head = edges[side]
-            draw.label(top, 'Metal1', net.name, placed[column].x + width_nm // 2, pdk.snap(head.center().y))
+            draw.label(top, 'Metal3', net.name, pdk.snap((min(lefts) + max(rights)) / 2), y)
 
     # DUMMIES
     # both heads of each dummy go to VSS on Metal1 bars that reach the ring's sides
