@@ -194,6 +194,14 @@ def test_unlabelled_supply_is_an_error(tmp_path):
     assert result == 'ERROR' and 'unlabelled net' in text
 
 
+def test_rppd_mixed_with_another_kind_is_an_error(tmp_path):
+    generated = cases.loads()
+    npn = cases.pdk.pcell(generated.layout, 'npn13G2', Nx=1, le='0.9u', we='0.07u')
+    generated.cell.insert(cases.db.CellInstArray(npn.cell_index(), cases.db.Trans(0, -30000)))
+    result, text = run('centroid', generated, tmp_path)
+    assert result == 'ERROR' and 'mixes rppd with npn13G2' in text
+
+
 # DUMMIES
 @pytest.mark.parametrize('generated', [cases.loads, cases.ladder])
 def test_dummies_of_the_reference_rows(generated, tmp_path):

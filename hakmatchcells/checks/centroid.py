@@ -130,7 +130,9 @@ def centroid(devices):
 def judge(array):
     """(passed, text, score): score is the largest centroid offset in nm."""
     kinds = {device.kind for device in array.devices}
-    if kinds == {'rppd'}:
+    if 'rppd' in kinds:
+        if kinds != {'rppd'}:
+            raise gds.CheckError(f'the array mixes rppd with {", ".join(sorted(kinds - {"rppd"}))}')
         source, grouped = strings(array)
         if 'the whole ladder' in grouped:
             names = ['the whole ladder'] + [role for role in grouped if role != 'the whole ladder']
