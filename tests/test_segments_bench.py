@@ -1,0 +1,60 @@
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# the inner joins by the names that the extraction gives them, as the bench reads them
+STAND_IN = """.subckt rppd_array PA MA PB MB VSS
+R3 PA net_8_n0_43 {r3}
+R6 net_8_n0_43 MA {r6}
+R4 PB net_12_n0_43 {r4}
+R5 net_12_n0_43 MB {r5}
+.ends rppd_array
+"""
+
+
+@pytest.fixture(scope='module')
+def bench(tmp_path_factory):
+    """The control block of the committed testbench, netlisted by xschem, without the array."""
+    folder = tmp_path_factory.mktemp('bench')
+    home = folder / 'home'
+    (home / '.xschem').mkdir(parents=True)
+    env = dict(os.environ, HOME=str(home), PDK='ihp-sg13g2')
+    subprocess.run(['xschem', '-n', '-s', '-q', '-x', '--rcfile', 'xschemrc', '-o', str(folder), 'tb_segments.sch'],
+                   cwd=os.path.join(ROOT, 'xschem'), env=env, check=True, capture_output=True, timeout=120)
+    text = (folder / 'tb_segments.spice').read_text()
+    return re.sub(r'(?ms)^\.subckt rppd_array.*?^\.ends\s*$', '', text)
+
+
+def figures(bench, tmp_path, stand_in):
+    deck = tmp_path / 'deck.spice'
+    deck.write_text(bench.replace('\n.end', '\n' + stand_in + '\n.end'))
+    result = subprocess.run(['ngspice', '-b', str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = dict(re.findall(r'^(\w+) = (\S+)$', result.stdout, re.M))
+    return {name: float(value) for name, value in found.items()}, result
+
+
+@pytest.mark.parametrize('ohms, worst, error', [
+    ((1000, 1000, 1000, 1000), 0.0, 0.0),
+    ((1010, 1000, 1000, 1000), 0.7481, -0.2494),    # the first unit read is the worst
+    ((1000, 1000, 1000, 1010), 0.7481, -0.2494),    # the last unit read is the worst
+    ((1020, 1000, 1000, 1010), 1.2407, -0.7444),
+    ((1010, 1000, 1000, 1020), 1.2407, -0.7444),
+    ((1000, 990, 1020, 1000), 1.7456, 1.7456),      # the middle unit, R5, is the worst
+    ((1000, 1020, 990, 1000), 1.7456, -1.2469),
+])
+def test_bench_reads_each_unit(bench, tmp_path, ohms, worst, error):
+    r3, r4, r5, r6 = ohms
+    found, _ = figures(bench, tmp_path, STAND_IN.format(r3=r3, r4=r4, r5=r5, r6=r6))
+    assert found['worst_pct'] == pytest.approx(worst, abs=1e-3)
+    assert found['error_pct'] == pytest.approx(error, abs=1e-3)
+
+
+def test_bench_without_an_inner_join_prints_no_figure(bench, tmp_path):
+    stand_in = STAND_IN.replace('net_12_n0_43', 'B1').format(r3=1000, r4=1000, r5=1000, r6=1000)
+    found, result = figures(bench, tmp_path, stand_in)
+    assert 'worst_pct' not in found and 'error_pct' not in found
+    assert 'net_12_n0_43' in result.stdout + result.stderr
