@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Resistance of each active unit of the reference rppd array: 40 uA through each load, and the drop across each unit.} -300 -400 0 0 0.3 0.3 {}
-T {signoff merges the units of a load before it matches the nets, so the inner joins keep the names of their places in um:} -300 -370 0 0 0.3 0.3 {}
-T {net_8_n0_43 is A1 (bottom heads of R3 and R6), net_12_n0_43 is B1 (bottom heads of R4 and R5).} -300 -340 0 0 0.3 0.3 {}
+T {signoff merges the units of a load before it matches nets, so the inner joins keep names from their places in um.} -300 -370 0 0 0.3 0.3 {}
+T {net_8_n0_43 is the join A1 at the bottom heads of R3 and R6, and net_12_n0_43 is B1 at the bottom heads of R4 and R5.} -300 -340 0 0 0.3 0.3 {}
 T {The middle unit is R5, the third of the four active units from the left.} -300 -310 0 0 0.3 0.3 {}
 C {rppd_array.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 10 0 0 {name=l1 lab=pa}
