@@ -4,9 +4,9 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 BUILD := build
-PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2 nmos_mirror nmos_mirror_vbn
-SCHEMATICS := npn_pair nmos_mirror
-BENCHES := tb_pair tb_mirror
+PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2 nmos_mirror nmos_mirror_vbn rppd_array rppd_array_series
+SCHEMATICS := npn_pair nmos_mirror rppd_array
+BENCHES := tb_pair tb_mirror tb_segments
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)

@@ -3,7 +3,7 @@ import argparse
 import os
 import sys
 
-from .primitives import mirror, pair
+from .primitives import mirror, pair, segments
 
 REFERENCE = {
     'npn_pair': (pair.npn_pair, dict(n=4, rows=2, pattern='ABBA')),
@@ -13,6 +13,8 @@ REFERENCE = {
     # four times the gate area for matching
     'nmos_mirror': (mirror.nmos_mirror, dict(reference=2, outputs=(4, 4), w=4.0, l=2.0, fingers=2)),
     'nmos_mirror_vbn': (mirror.nmos_mirror, dict(reference=0, outputs=(4, 4), w=4.0, l=2.0, fingers=2)),
+    'rppd_array': (segments.rppd_array, dict(mode='separate', units=2, pattern='ABBA')),
+    'rppd_array_series': (segments.rppd_array, dict(mode='series', segments=8)),
 }
 
 

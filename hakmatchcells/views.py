@@ -18,6 +18,12 @@ KIT_DEVICES = {
         'props': ('model=sg13_lv_nmos', 'spiceprefix=X'),
         'spice': 'X{name} {pins} sg13_lv_nmos w={w} l={l} ng={ng} m={m}',
     },
+    'rppd': {
+        'symbol': 'sg13g2_pr/rppd.sym',
+        'pins': (('P', 0, -30), ('M', 0, 30)),
+        'props': ('model=rppd', 'spiceprefix=X', 'b=0', 'm=1'),
+        'spice': 'X{name} {pins} {body} rppd w={w} l={l} m=1 b=0',
+    },
 }
 
 
