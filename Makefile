@@ -13,7 +13,7 @@ GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/spice/%.spice)
 SOURCES := $(wildcard hakmatchcells/*.py hakmatchcells/*/*.py)
 
-.PHONY: all install views netlists check check-centroid check-dummies check-ring test signoff ci clean
+.PHONY: all install views netlists check check-centroid check-dummies check-ring check-rules test signoff ci clean
 
 all: install views netlists
 
@@ -47,9 +47,10 @@ $(BUILD)/spice/tb_%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 # OWN CHECKS
-check: check-centroid check-dummies check-ring
+# rules measures LU.b and the wide-metal spacings on each whole layout, the others judge each matched array
+check: check-centroid check-dummies check-ring check-rules
 
-check-centroid check-dummies check-ring: check-%: $(GDS)
+check-centroid check-dummies check-ring check-rules: check-%: $(GDS)
 	$(PYTHON) -m hakmatchcells.checks $* $(GDS)
 
 test:

@@ -2,9 +2,10 @@
 import os
 import sys
 
-from . import centroid, dummies, gds, ring
+from . import centroid, dummies, gds, ring, rules
 
 CHECKS = {'centroid': centroid.judge, 'dummies': dummies.judge, 'ring': ring.judge}
+LAYOUT_CHECKS = {'rules': rules.run}   # judge the whole flattened layout, not each array
 RANK = {'PASS': 0, 'FAIL': 1, 'ERROR': 2}
 
 
@@ -26,6 +27,8 @@ def run(check, path):
 
     The worst array decides: an ERROR over a FAIL over a PASS, then the larger score, then the
     first found."""
+    if check in LAYOUT_CHECKS:
+        return LAYOUT_CHECKS[check](path)
     name = os.path.splitext(os.path.basename(path))[0]
     try:
         layout, top = gds.read(path)
@@ -42,8 +45,8 @@ def run(check, path):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[0] not in CHECKS:
-        print(f'usage: python -m hakmatchcells.checks {{{"|".join(CHECKS)}}} LAYOUT.gds ...')
+    if len(argv) < 2 or argv[0] not in {**CHECKS, **LAYOUT_CHECKS}:
+        print(f'usage: python -m hakmatchcells.checks {{{"|".join({**CHECKS, **LAYOUT_CHECKS})}}} LAYOUT.gds ...')
         return 2
     worst = 0
     for path in argv[1:]:
