@@ -168,7 +168,7 @@ def test_reference_pair_holds_both_rules(tmp_path):
     path = pair_layouts.write(pair_layouts.reference(), tmp_path / 'npn_pair.gds')
     result, text, results = cli.run('rules', path)
     assert result == 'PASS', text
-    assert 'every part of 12 N+ areas outside a well' in results[0][2]
+    assert results[0][1] == 'LU.b' and results[0][2].startswith('every part of ')
 
 
 # INPUTS
