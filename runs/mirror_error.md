@@ -32,6 +32,8 @@ A sigma from 40 samples has a relative spread of about 11%, so every ratio agree
 
 Each output is W/L = 16/2 um at 40 uA. That is as deep in inversion as the 8/1 of the plan, so its saturation voltage is about the same. With units of 2/1 um the fingers would have a quarter of the area, and the same hand figure with the gm/Id above gives 2.6% at typical and 3.1% at slow_cold, over the stretch row. We therefore took the four times larger gate area.
 
+The gm/Id above puts the saturation voltage of a tail near 2 / (gm/Id), about 0.16 V at slow_cold. The plan's headroom leaves the tail drain at about 0.17 V there, so the margin is small, and the comparator's bench must show the tails in saturation at that corner.
+
 ## Cost
 
 `signoff sim signoff/primitives.toml mirror --samples 40` took 8.6 s of wall time and 44.2 core-seconds for 3 x 41 runs, measured with `/usr/bin/time` on the shared machine. With `--samples 0` it took 3.0 s and 4.2 core-seconds.
