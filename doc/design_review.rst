@@ -25,8 +25,10 @@ that holds it is named instead.
        hold only outputs and dummies. The offset bench biases its comparator the same way.
      - The offset bench biasing, and a top-level test that every tail carries 40 uA within 10% at
        every corner.
-     - pending: ``flash4:spec:offset_sigma``, ``hakmatchcells:row:tail_current``,
-       ``hakmatchcells:cell:nmos_mirror``
+     - partly covered: the outputs-only mirror ``nmos_mirror_vbn`` (gate line out as VBN, no
+       reference unit) is built and signed off in DRC and LVS in ``signoff/primitives.toml``; the
+       offset bench biasing and the tail-current test are pending as ``flash4:spec:offset_sigma``
+       and ``hakmatchcells:row:tail_current``
    * - R2
      - The DNL faults break LVS, so signoff maps no inner net, and a linearity bench that probes
        preamplifier outputs by schematic name crashes. A crash is no catch.
@@ -81,16 +83,17 @@ that holds it is named instead.
      - serious
      - Binding rows for the systematic error after extraction (pair offset, mirror error, worst
        segment) were added to the locked limits.
-     - The signoff run of ``signoff/primitives.toml`` in CI, where pair_offset_systematic is met
-       at all three corners.
-     - covered for the pair; the mirror and segment rows are pending
+     - The signoff run of ``signoff/primitives.toml`` in CI, where pair_offset_systematic,
+       mirror_error_systematic and segment_error_systematic are met at all three corners.
+     - covered
    * - R8
      - A patch to a generator leaves the copied GDS as it was, so no fault is caught.
      - serious
      - Every fault names a build target that remakes the views it touches.
-     - ``pair_unit_to_row_end`` and ``pair_ring_deleted`` in ``signoff/primitives.toml`` run
-       ``make views`` and are caught by the centroid and ring checks in CI.
-     - covered for the pair
+     - The six primitive faults in ``signoff/primitives.toml`` (``pair_``, ``mirror_`` and
+       ``segments_unit_to_row_end`` and ``_ring_deleted``) run ``make views`` and are caught by the
+       centroid and ring checks in CI.
+     - covered for the primitives; the converter's faults are pending with their blocks
    * - R9
      - Fully steered, both tails put 80 uA into one 5 kOhm load, so a 1.15 V base sees 0.34 to
        0.41 V of collector-base forward bias.

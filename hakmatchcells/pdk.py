@@ -132,6 +132,13 @@ def on_grid(parameter, value_um):
         raise ValueError(f'{parameter}: {value_um!r} um is not a size on the {GRID_NM} nm grid') from None
 
 
+def whole(parameter, value, least):
+    """Check a count parameter, naming the parameter."""
+    if not isinstance(value, int) or isinstance(value, bool) or value < least:
+        raise ValueError(f'{parameter}: {value!r}; it must be a whole number of at least {least}')
+    return value
+
+
 def snap(value_nm):
     return GRID_NM * round(value_nm / GRID_NM)
 

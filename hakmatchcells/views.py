@@ -96,6 +96,27 @@ class Netlist:
         return '\n'.join(lines) + '\n'
 
 
+@dataclass
+class Generated:
+    """What a generator returns: the layout cell, its views and its placed units."""
+    layout: object
+    cell: object
+    symbol: str
+    netlist: str
+    schematic: str
+    units: list
+    ports: list
+
+
+def generated(layout, cell, netlist, left, right, units, schematic_dir=None):
+    """The generator's result; the schematic and symbol are written where schematic_dir is given."""
+    result = Generated(layout, cell, netlist.symbol(left, right), netlist.spice(), netlist.schematic(),
+                       units, list(netlist.ports))
+    if schematic_dir:
+        write(schematic_dir, netlist.name, {'.sch': result.schematic, '.sym': result.symbol})
+    return result
+
+
 def write(directory, name, texts):
     """Write the views of one instance; texts maps a suffix to its text."""
     os.makedirs(directory, exist_ok=True)

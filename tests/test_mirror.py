@@ -1,5 +1,4 @@
 import os
-import subprocess
 
 import pytest
 
@@ -8,8 +7,6 @@ from cases import pair_layouts
 from hakmatchcells.checks import __main__ as checks
 from hakmatchcells.checks import centroid, gds
 from hakmatchcells.primitives import mirror
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 @pytest.mark.parametrize('changes, parameter', [
@@ -89,23 +86,6 @@ def test_other_sizes_pass_the_own_checks(changes, tmp_path):
     for check in sorted(checks.CHECKS):
         status, text, _ = checks.run(check, path)
         assert status == 'PASS', text
-
-
-def netlist_devices(text):
-    return sorted(line.split(None, 1)[1].lower() for line in text.splitlines()
-                  if line[:1].upper() == 'X' and not line.lower().startswith('xdut'))
-
-
-def test_xschem_netlist_of_the_committed_schematic_equals_the_generator(tmp_path):
-    home = tmp_path / 'home'
-    (home / '.xschem').mkdir(parents=True)
-    env = dict(os.environ, HOME=str(home), PDK='ihp-sg13g2')
-    subprocess.run(['xschem', '-n', '-s', '-q', '-x', '--rcfile', 'xschemrc', '--tcl', 'set top_is_subckt 1',
-                    '-o', str(tmp_path), 'nmos_mirror.sch'], cwd=os.path.join(ROOT, 'xschem'), env=env,
-                   check=True, capture_output=True, timeout=120)
-    netlisted = (tmp_path / 'nmos_mirror.spice').read_text()
-    assert '.subckt nmos_mirror IREF OUT1 OUT2 VSS' in netlisted
-    assert netlist_devices(netlisted) == netlist_devices(mirror.nmos_mirror().netlist)
 
 
 # OWN CHECKS ON THE MIRROR

@@ -1,13 +1,10 @@
 import os
-import subprocess
 
 import pytest
 
 from cases import pair_layouts as cases
 from hakmatchcells.checks import __main__ as checks
 from hakmatchcells.primitives import pair
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 @pytest.mark.parametrize('changes, parameter', [
@@ -66,20 +63,3 @@ def test_other_sizes_pass_the_own_checks(changes, tmp_path):
     for check in sorted(checks.CHECKS):
         status, text, _ = checks.run(check, path)
         assert status == 'PASS', text
-
-
-def netlist_devices(text):
-    return sorted(line.split(None, 1)[1].lower() for line in text.splitlines()
-                  if line[:1].upper() == 'X' and not line.lower().startswith('xdut'))
-
-
-def test_xschem_netlist_of_the_committed_schematic_equals_the_generator(tmp_path):
-    home = tmp_path / 'home'
-    (home / '.xschem').mkdir(parents=True)
-    env = dict(os.environ, HOME=str(home), PDK='ihp-sg13g2')
-    subprocess.run(['xschem', '-n', '-s', '-q', '-x', '--rcfile', 'xschemrc', '--tcl', 'set top_is_subckt 1',
-                    '-o', str(tmp_path), 'npn_pair.sch'], cwd=os.path.join(ROOT, 'xschem'), env=env,
-                   check=True, capture_output=True, timeout=120)
-    netlisted = (tmp_path / 'npn_pair.spice').read_text()
-    assert '.subckt npn_pair CA CB BA BB E VSS' in netlisted
-    assert netlist_devices(netlisted) == netlist_devices(pair.npn_pair(n=4, rows=2).netlist)

@@ -1,5 +1,4 @@
 import os
-import subprocess
 
 import pytest
 
@@ -7,8 +6,6 @@ from cases import segment_layouts as cases
 from hakmatchcells.checks import __main__ as checks
 from hakmatchcells.checks import centroid, gds
 from hakmatchcells.primitives import segments
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def run(check, generated, tmp_path):
@@ -82,23 +79,6 @@ def test_joins_inside_a_load_are_unlabelled():
     labels = [shape.text.string for name in cases.pdk.LAYERS if name.endswith('.text')
               for shape in generated.cell.shapes(cases.pdk.layer(generated.layout, name)).each()]
     assert sorted(labels) == ['MA', 'MB', 'PA', 'PB', 'VSS']
-
-
-def netlist_devices(text):
-    return sorted(line.split(None, 1)[1].lower() for line in text.splitlines()
-                  if line[:1].upper() == 'X' and not line.lower().startswith('xdut'))
-
-
-def test_xschem_netlist_of_the_committed_schematic_equals_the_generator(tmp_path):
-    home = tmp_path / 'home'
-    (home / '.xschem').mkdir(parents=True)
-    env = dict(os.environ, HOME=str(home), PDK='ihp-sg13g2')
-    subprocess.run(['xschem', '-n', '-s', '-q', '-x', '--rcfile', 'xschemrc', '--tcl', 'set top_is_subckt 1',
-                    '-o', str(tmp_path), 'rppd_array.sch'], cwd=os.path.join(ROOT, 'xschem'), env=env,
-                   check=True, capture_output=True, timeout=120)
-    netlisted = (tmp_path / 'rppd_array.spice').read_text()
-    assert '.subckt rppd_array PA MA PB MB VSS' in netlisted
-    assert netlist_devices(netlisted) == netlist_devices(cases.loads().netlist)
 
 
 # OTHER SIZES

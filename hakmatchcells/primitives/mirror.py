@@ -4,7 +4,7 @@ from fractions import Fraction
 import klayout.db as db
 
 from .. import draw, pdk, views
-from .pair import Generated, Unit
+from .pair import Unit
 
 # the kit's limits for sg13_lv_nmos, in nm
 MIN_LENGTH = 130
@@ -31,19 +31,13 @@ TRUNK = 700           # Metal4 from the gate line to the IREF bus
 DRAINS = {'A': 'IREF', 'B': 'OUT1', 'C': 'OUT2'}
 
 
-def whole(parameter, value, least):
-    if not isinstance(value, int) or isinstance(value, bool) or value < least:
-        raise ValueError(f'{parameter}: {value!r}; it must be a whole number of at least {least}')
-    return value
-
-
 def placement(reference, outputs, dummies):
     """Roles along the row: a palindrome, so every role's centroid is the row centre."""
-    whole('reference', reference, 0)
+    pdk.whole('reference', reference, 0)
     if not isinstance(outputs, (tuple, list)) or not 1 <= len(outputs) <= 2:
         raise ValueError(f'outputs: {outputs!r}; it must hold the units of one or two outputs')
     for count in outputs:
-        whole('outputs', count, 1)
+        pdk.whole('outputs', count, 1)
     counts = {role: count for role, count in zip('ABC', (reference, *outputs)) if count}
     if len(counts) < 2:
         raise ValueError(f'outputs: {tuple(outputs)} with reference {reference} gives one role; '
@@ -69,7 +63,7 @@ def placement(reference, outputs, dummies):
 
 def check_parameters(reference, outputs, w, l, fingers, dummies, ring):
     roles = placement(reference, outputs, dummies)
-    whole('fingers', fingers, 1)
+    pdk.whole('fingers', fingers, 1)
     for parameter, value in (('dummies', dummies), ('ring', ring)):
         if not isinstance(value, bool):
             raise ValueError(f'{parameter}: {value!r} must be True or False')
@@ -231,8 +225,4 @@ def nmos_mirror(name='nmos_mirror', reference=2, outputs=(4, 4), w=4.0, l=2.0, f
             pins = dict(D=DRAINS[unit.role], G=gate_net, S='VSS', B='VSS')
         devices.append(views.Device(unit.name, 'sg13_lv_nmos', pins, params))
     netlist = views.Netlist(name, ports, devices, note)
-    generated = Generated(layout, top, netlist.symbol([gate_net], ports[1:]), netlist.spice(),
-                          netlist.schematic(), units)
-    if schematic_dir:
-        views.write(schematic_dir, name, {'.sch': generated.schematic, '.sym': generated.symbol})
-    return generated
+    return views.generated(layout, top, netlist, [gate_net], ports[1:], units, schematic_dir)

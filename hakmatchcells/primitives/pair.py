@@ -41,16 +41,6 @@ class Unit:
         return db.Trans(db.Trans.M0 if self.mirrored else db.Trans.R0, self.x, self.y)
 
 
-@dataclass
-class Generated:
-    layout: object
-    cell: object
-    symbol: str
-    netlist: str
-    schematic: str
-    units: list
-
-
 def placement(n, rows, pattern, dummies):
     """Roles of the units, row by row; a ValueError where A and B cannot share a centroid."""
     if not isinstance(n, int) or isinstance(n, bool) or n < 1:
@@ -257,8 +247,5 @@ def npn_pair(name='npn_pair', n=4, rows=2, pattern='ABBA', dummies=True, ring=Tr
             pins = dict(C=f'C{unit.role}', B=f'B{unit.role}', E='E', S='VSS')
         devices.append(views.Device(unit.name, 'npn13G2', pins, {'Nx': nx}))
     netlist = views.Netlist(name, PORTS, devices, note)
-    generated = Generated(layout, top, netlist.symbol(['BA', 'BB'], ['CA', 'CB', 'E', 'VSS']),
-                          netlist.spice(), netlist.schematic(), units)
-    if schematic_dir:
-        views.write(schematic_dir, name, {'.sch': generated.schematic, '.sym': generated.symbol})
-    return generated
+    return views.generated(layout, top, netlist, ['BA', 'BB'], ['CA', 'CB', 'E', 'VSS'], units,
+                           schematic_dir)

@@ -48,22 +48,6 @@ class Net:
     track: int = 0
 
 
-@dataclass
-class Generated:
-    layout: object
-    cell: object
-    symbol: str
-    netlist: str
-    schematic: str
-    units: list
-    ports: list
-
-
-def whole(parameter, value, least):
-    if not isinstance(value, int) or isinstance(value, bool) or value < least:
-        raise ValueError(f'{parameter}: {value!r}; it must be a whole number of at least {least}')
-
-
 def placement(mode, units, segments, pattern, dummies):
     """Roles of the row from left to right; a ValueError where the loads cannot share a centroid."""
     if mode not in MODES:
@@ -73,12 +57,12 @@ def placement(mode, units, segments, pattern, dummies):
     if mode == 'series':
         if units is not None:
             raise ValueError(f'units: {units!r}; series mode takes segments, not units per load')
-        whole('segments', segments, 2)
+        pdk.whole('segments', segments, 2)
         roles = ['S'] * segments
     else:
         if segments is not None:
             raise ValueError(f'segments: {segments!r}; separate mode takes units per load, not segments')
-        whole('units', units, 1)
+        pdk.whole('units', units, 1)
         if pattern not in PATTERNS:
             raise ValueError(f'pattern: {pattern!r} is not one of {", ".join(PATTERNS)}')
         roles = list((pattern * units)[:2 * units])
@@ -258,8 +242,4 @@ def rppd_array(name='rppd_array', mode='separate', units=None, segments=None, pa
         left_side, right_side = ports[:-1], ['VSS']
     else:
         left_side, right_side = [p for p in ports if p.startswith('P')], [p for p in ports if not p.startswith('P')]
-    generated = Generated(layout, top, netlist.symbol(left_side, right_side), netlist.spice(),
-                          netlist.schematic(), placed, ports)
-    if schematic_dir:
-        views.write(schematic_dir, name, {'.sch': generated.schematic, '.sym': generated.symbol})
-    return generated
+    return views.generated(layout, top, netlist, left_side, right_side, placed, schematic_dir)

@@ -7,8 +7,9 @@ hakmatchcells is a Python library of matched layout primitives for the IHP SG13G
 | part | state |
 | --- | --- |
 | npn13G2 pair generator (`hakmatchcells.primitives.pair`) | built; reference instance `npn_pair` (4 units per side, 2 rows, ABBA over BAAB) and two more sizes signed off in DRC and LVS |
-| own checks: centroid, dummies, ring (`hakmatchcells.checks`) | built, with tests; they judge matched arrays at any depth of the hierarchy |
-| NMOS tail mirror, rppd segment array, own rule measurements | not built yet |
+| NMOS tail mirror generator (`hakmatchcells.primitives.mirror`) | built; reference instance `nmos_mirror` (a reference of 2 units and two outputs of 4, sg13_lv_nmos of W/L = 4/2 um with 2 fingers) and the outputs-only `nmos_mirror_vbn`, which brings the gate line out as VBN |
+| rppd segment array generator (`hakmatchcells.primitives.segments`) | built; reference instance `rppd_array` (separate mode, two loads of two units in ABBA order) and the series-mode `rppd_array_series` (8 segments, taps T00 to T08) |
+| own checks: centroid, dummies, ring, rules (`hakmatchcells.checks`) | built, with tests; the first three judge matched arrays at any depth of the hierarchy, and rules measures LU.b and the wide-metal spacings on the whole layout |
 | comparator, ladder, encoder, converter top | not built yet |
 
 Everything that is not built or not met yet is listed in `signoff/pending`, one row each, with its reason.
@@ -22,21 +23,22 @@ make        # set up and build: installs the package and what it and its tests i
 make ci     # the tests: the own checks, pytest and signoff on both configurations
 ```
 
-`make` installs the package in place (`pip install -e ".[test]"`, redone when `pyproject.toml` changes), builds the layouts into `build/gds/`, the generated schematics and symbols into `build/xschem/`, and the netlists of the schematics and testbenches into `build/spice/`. `make ci` runs the same build, `make check` (the own centroid, dummies and ring checks on every built layout), `make test` (pytest) and `signoff run` on `signoff/primitives.toml` and `signoff/flash4.toml`. CI runs both commands through `.ci/run`, which also installs the system packages that are missing.
+`make` installs the package in place (`pip install -e ".[test]"`, redone when `pyproject.toml` changes), builds the layouts into `build/gds/`, the generated schematics and symbols into `build/xschem/`, and the netlists of the schematics and testbenches into `build/spice/`. `make ci` runs the same build, `make check` (the own centroid, dummies, ring and rules checks on every built layout), `make test` (pytest) and `signoff run` on `signoff/primitives.toml` and `signoff/flash4.toml`. CI runs both commands through `.ci/run`, which also installs the system packages that are missing.
 
-`python -m hakmatchcells.build NAME --out build` builds one reference instance, and `python -m hakmatchcells.checks centroid|dummies|ring LAYOUT.gds` runs one own check.
+`python -m hakmatchcells.build NAME --out build` builds one reference instance, and `python -m hakmatchcells.checks centroid|dummies|ring|rules LAYOUT.gds` runs one own check.
 
 ## Own checks
 
-Each own check finds the matched arrays of a layout at any depth. A matched array is a cell that places kit devices itself (npn13G2 so far). Every array is judged on its own cell, with the nets that its own labels give, and once for each place where it sits, named by its instance path from the top cell (`CELL@X,Y`, the placement in um). The worst array decides the layout's verdict: an ERROR over a FAIL over a PASS, then the larger offset or the more misses.
+The centroid, dummies and ring checks find the matched arrays of a layout at any depth. A matched array is a cell that places kit devices itself (npn13G2, nmos or rppd). Every array is judged on its own cell, with the nets that its own labels give, and once for each place where it sits, named by its instance path from the top cell (`CELL@X,Y`, the placement in um). The worst array decides the layout's verdict: an ERROR over a FAIL over a PASS, then the larger offset or the more misses.
 
 | check | passes when |
 | --- | --- |
-| centroid | the units of every role share one centroid within one grid step (5 nm) in x and y. The roles are the nets on one device terminal, the one that splits the active units into the most roles (ties go to the collector, then the base), so a pair takes them from its collectors and a quad pair, whose collectors are shared, from its bases |
-| dummies | every row of the array begins and ends with a device whose terminals are all on VSS |
+| centroid | the units of every role share one centroid within one grid step (5 nm) in x and y. For transistors the roles are the nets on one device terminal, the one that splits the active units into the most roles (ties go in the order collector, base, emitter, or drain, gate, source), so a pair takes them from its collectors, a quad pair, whose collectors are shared, from its bases, and a mirror from its drains. For rppd units a role is a string of units joined through unlabelled nets (a load). Where every unit stands alone in one chain through labelled taps (a ladder), the roles are its mirror pairs, segment i with segment N-1-i, and each must share the centroid of the whole ladder |
+| dummies | every row of the array begins and ends with dummies whose terminals are all on VSS: one at each end for npn13G2 and nmos, two for rppd |
 | ring | one closed p+ ring on VSS holds every device of the array, with Metal1 over all of it and a contact within 1 um of every part |
+| rules | on the whole flattened layout, LU.b (every part of an N+ area outside a well lies within 20 um of a substrate tie, with N+, well and tie derived as the kit's deck derives them) and the wide-metal spacings M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR (0.22 um on Metal1 beside a line wider than 0.3 um over a run above 1 um, 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, 0.6 um where width and run pass 10 um, 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um) |
 
-A layout with no matched array, a device whose role terminal is on an unlabelled net, and a missing or unreadable file are ERROR, never a pass.
+A layout with no matched array, a device whose role terminal is on an unlabelled net, and a missing or unreadable file are ERROR, never a pass. The kit's deck reads LU.b more loosely than the rule's text, and runs/rules_vs_kit.md compares the two.
 
 ## Required tools
 
@@ -55,7 +57,7 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is s
 | folder | holds |
 | --- | --- |
 | `hakmatchcells/` | the package: `pdk.py` (PCell loading, layers, grid), `draw.py` (boxes, vias, the ring routine), `views.py` (netlist, schematic and symbol writers), `primitives/`, `checks/`, `build.py` |
-| `xschem/` | schematics, symbols and testbenches; `npn_pair.sch` and `npn_pair.sym` are generated by `make views` and say so |
+| `xschem/` | schematics, symbols and testbenches; the schematics and symbols of the reference instances (`npn_pair`, `nmos_mirror`, `rppd_array`) are generated by `make views` and say so |
 | `signoff/` | a configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` for the layouts that the tests build, `tests/faults/` for the deliberate-bug patches |
 | `doc/` | `design_review.rst`, the project's table of review findings |
