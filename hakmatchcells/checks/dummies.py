@@ -36,4 +36,5 @@ def judge(array):
     if misses:
         return False, '; '.join(misses), len(misses)
     each = ' or '.join(f'{count} dummies' if count > 1 else 'a dummy' for count in sorted(counts))
-    return True, f'{len(rows)} rows, each ending in {each} at both ends with every terminal on {SUPPLY}', 0
+    counted = '1 row' if len(rows) == 1 else f'{len(rows)} rows'
+    return True, f'{counted} ending in {each} at both ends with every terminal on {SUPPLY}', 0
