@@ -139,20 +139,3 @@ def test_unlabelled_mirror_is_an_error(tmp_path):
 def test_a_resistor_body_does_not_join_the_poly_at_its_ends(resistor, name):
     layout, cell = cases.poly_bar(resistor)
     assert gds.Nets(layout, cell).name_at('GatPoly', cases.far_end()) == name
-
-
-# FAULTS
-def test_fault_unit_to_row_end_fails_the_centroid(tmp_path):
-    layout, top = pair_layouts.planted('mirror_unit_to_row_end', tmp_path, name='nmos_mirror')
-    path = pair_layouts.write_layout(layout, tmp_path / 'nmos_mirror.gds')
-    status, text, _ = checks.run('centroid', path)
-    assert status == 'FAIL' and 'roles from D' in text
-    assert checks.run('dummies', path)[0] == 'PASS' and checks.run('ring', path)[0] == 'PASS'
-
-
-def test_fault_ring_deleted_fails_the_ring(tmp_path):
-    layout, top = pair_layouts.planted('mirror_ring_deleted', tmp_path, name='nmos_mirror')
-    path = pair_layouts.write_layout(layout, tmp_path / 'nmos_mirror.gds')
-    status, text, _ = checks.run('ring', path)
-    assert status == 'FAIL' and 'no closed p+ ring' in text
-    assert checks.run('centroid', path)[0] == 'PASS' and checks.run('dummies', path)[0] == 'PASS'

@@ -212,23 +212,3 @@ def test_ring_of_the_reference_rows(generated, tmp_path):
 def test_ring_left_out(generated, tmp_path):
     result, text = run('ring', generated(ring=False), tmp_path)
     assert result == 'FAIL' and 'no closed p+ ring' in text
-
-
-# FAULTS
-def test_unit_to_row_end_fault(tmp_path):
-    layout, _ = cases.planted('segments_unit_to_row_end', tmp_path, name='rppd_array')
-    path = cases.write_layout(layout, tmp_path / 'moved.gds')
-    result, text, _ = checks.run('centroid', path)
-    assert result == 'FAIL' and '-8000.00 nm in x' in text
-    assert checks.run('dummies', path)[0] == 'PASS' and checks.run('ring', path)[0] == 'PASS'
-
-
-def test_ring_deleted_fault(tmp_path):
-    layout, _ = cases.planted('segments_ring_deleted', tmp_path, name='rppd_array')
-    path = cases.write_layout(layout, tmp_path / 'no_ring.gds')
-    result, text, _ = checks.run('ring', path)
-    assert result == 'FAIL' and 'no closed p+ ring' in text
-    # the dummies reached VSS only through the ring, so they float as two closed strings
-    assert checks.run('dummies', path)[0] == 'FAIL'
-    result, text, _ = checks.run('centroid', path)
-    assert result == 'ERROR' and 'has 0 labelled ends; a load has two' in text

@@ -47,7 +47,7 @@ A layout with no matched array, a device whose role terminal is on an unlabelled
 | `signoff` | the project's sign-off: the kit's KLayout DRC deck, LVS (Magic and netgen), extraction and the benches at every corner and Monte Carlo sample, judged against the locked specification in `signoff/*.limits.toml` |
 | xschem | netlists the schematics and testbenches with the kit's xschemrc |
 | ngspice, Magic, netgen, KLayout | run by signoff |
-| Python 3.9 or newer with pip; `make` installs `klayout`, `psutil` (the kit's PCell library imports it) and `pytest` | the generators, the own checks and the tests |
+| Python 3.9 or newer with pip; `make` installs `klayout`, `psutil` (the kit's PCell library imports it), `pytest`, and `tomli` on a Python older than 3.11 | the generators, the own checks and the tests |
 | GNU make, patch | the flow; signoff plants the fault patches with patch |
 
 The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
