@@ -42,3 +42,14 @@ Our reach of a tie is exact along the axes. Off the axes it is a 512-sided polyg
 | npn_pair | 12 | 2.100 um | 11 hold (no Metal5 or TopMetal2 drawn) |
 | npn_pair_r4 | 24 | 2.100 um | 11 hold (no Metal5 or TopMetal2 drawn) |
 | npn_pair_nx2 | 12 | 2.100 um | 11 hold (no Metal5 or TopMetal2 drawn) |
+
+## The mirror and segment array layouts
+
+`make views` and `python3 -m hakmatchcells.checks rules` on the four new layouts at commit 50554cc pass both rules.
+
+| layout | N+ areas outside a well | farthest part from a tie | wide-metal rules |
+| --- | --- | --- | --- |
+| nmos_mirror | 12 | 1.660 um | 11 hold (no Metal5 or TopMetal2 drawn) |
+| nmos_mirror_vbn | 10 | 1.660 um | 11 hold (no Metal4, Metal5 or TopMetal2 drawn) |
+| rppd_array | none | none | 11 hold (no Metal4, Metal5 or TopMetal2 drawn) |
+| rppd_array_series | none | none | 11 hold (no Metal4, Metal5 or TopMetal2 drawn) |
