@@ -76,3 +76,16 @@ def ring(cell, inside, gap=RING_GAP, width=RING_WIDTH, psd_inner=None, net='VSS'
 
     label(cell, 'Metal1', net, outer.left + width // 2, (inner.bottom + inner.top) // 2)
     return inner, outer
+
+
+def ring_sides(inside, gap=RING_GAP, width=RING_WIDTH):
+    """Outer x of the left and right sides of the ring that ring() draws around a box."""
+    return inside.left - gap - width, inside.right + gap + width
+
+
+def rails(cell, inside, gap=RING_GAP, width=RING_WIDTH, net='VSS'):
+    """Only the left and right Metal1 sides of the ring, for an array drawn without it."""
+    left, right = ring_sides(inside, gap, width)
+    for x in (left, right - width):
+        box(cell, 'Metal1', x, inside.bottom, x + width, inside.top)
+    label(cell, 'Metal1', net, left + width // 2, inside.center().y)

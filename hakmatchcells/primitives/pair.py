@@ -208,9 +208,7 @@ def npn_pair(name='npn_pair', n=4, rows=2, pattern='ABBA', dummies=True, ring=Tr
     short_left = max(box.right for box in emitter_m1) + 250
     short_right = min(collector.right, base.right) - 25
     outline = extent('Activ')
-    width = draw.RING_WIDTH
-    rail_left = outline.left - draw.RING_GAP - width
-    rail_right = outline.right + draw.RING_GAP + width
+    rail_left, rail_right = draw.ring_sides(outline)
     for unit in units:
         if unit.role != 'D':
             continue
@@ -234,9 +232,7 @@ def npn_pair(name='npn_pair', n=4, rows=2, pattern='ABBA', dummies=True, ring=Tr
     if ring:
         draw.ring(top, outline, psd_inner=extent('pSD').enlarged(-50, -50))
     elif dummies:
-        for left in (rail_left, rail_right - width):
-            draw.box(top, 'Metal1', left, outline.bottom, left + width, outline.top)
-        draw.label(top, 'Metal1', 'VSS', rail_left + width // 2, outline.center().y)
+        draw.rails(top, outline)
 
     # VIEWS
     devices = []

@@ -210,9 +210,7 @@ def rppd_array(name='rppd_array', mode='separate', units=None, segments=None, pa
     outline = db.Box(pads)
     for unit in placed:
         outline += device.bbox().transformed(unit.trans())
-    width = draw.RING_WIDTH
-    rail_left = outline.left - RING_GAP - width
-    rail_right = outline.right + RING_GAP + width
+    rail_left, rail_right = draw.ring_sides(outline, gap=RING_GAP)
     dummy_columns = [unit.column for unit in placed if unit.role == 'D']
     for head in (bottom_head, top_head):
         for group in ([c for c in dummy_columns if c < len(roles) // 2],
@@ -229,9 +227,7 @@ def rppd_array(name='rppd_array', mode='separate', units=None, segments=None, pa
     if ring:
         draw.ring(top, outline, gap=RING_GAP)
     else:
-        for left in (rail_left, rail_right - width):
-            draw.box(top, 'Metal1', left, outline.bottom, left + width, outline.top)
-        draw.label(top, 'Metal1', 'VSS', rail_left + width // 2, outline.center().y)
+        draw.rails(top, outline, gap=RING_GAP)
 
     # VIEWS
     ports = [net.name for net in nets if net.labelled] + ['VSS']
