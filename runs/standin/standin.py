@@ -176,11 +176,16 @@ def parse_figures(log):
             re.findall(r'^\s*(\w+)\s+=\s+([-+]?\d[\d.]*(?:e[-+]?\d+)?)\b', log, re.M | re.I)}
 
 
-def parse_equations(log):
-    found = re.findall(r'^\s*Circuit Equations\s*=?\s*(\d+)', log, re.M | re.I)
+def parse_count(log, label):
+    """A count from the accounting lines that rusage prints."""
+    found = re.findall(rf'^\s*{label}\s*=\s*(\d+)\s*$', log, re.M | re.I)
     if not found:
-        raise RunError('no equation count in the log')
+        raise RunError(f'no {label} in the log')
     return int(found[-1])
+
+
+def parse_equations(log):
+    return parse_count(log, 'Circuit Equations')
 
 
 def parse_solver(log):
@@ -270,8 +275,10 @@ def name(case):
     return '_'.join(parts)
 
 
-def run(case, out, repetition):
+def run(case, out, repetition, reuse=False):
     folder = os.path.join(out, name(case), f'run{repetition}')
+    if reuse:
+        return row(case, folder)
     os.makedirs(folder, exist_ok=True)
     spiceinit = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'ngspice', '.spiceinit')
     with open(spiceinit) as source, open(os.path.join(folder, '.spiceinit'), 'w') as target:
@@ -314,10 +321,13 @@ def row(case, folder):
         result['cpu'] = user + system
         with open(os.path.join(folder, 'ngspice.log')) as file:
             log = file.read()
-        result['equations'] = parse_equations(log)
         result['solver'] = parse_solver(log)
         result['figures'] = parse_figures(log)
-        result['verdict'] = judge(case.analysis, result['figures'])
+        verdict = judge(case.analysis, result['figures'])
+        result['equations'] = parse_equations(log)
+        result['iterations'] = parse_count(log, 'Total iterations')
+        result['timepoints'] = parse_count(log, 'Transient timepoints')
+        result['verdict'] = verdict
     except (RunError, OSError) as error:
         result['verdict'] = f'ERROR {error}'
     return result
@@ -351,17 +361,19 @@ def plan():
 
 
 def table(results):
-    lines = ['| item | variant | corner | analysis | step | mismatch | solver | wire | equations | runs | wall s | cpu s | cpu s, least to most | decision | verdict |',
-             '| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |']
+    lines = ['| item | variant | corner | analysis | step | mismatch | solver | wire | equations | iterations | timepoints '
+             '| runs | wall s | cpu s | cpu s, least to most | decision | verdict |',
+             '| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |']
     for result in results:
         case = result['case']
         decision = result.get('figures', {}).get('decision8_s')
         spread = result.get('cpu_spread')
-        lines.append('| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |'.format(
+        lines.append('| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |'.format(
             case.item, case.variant, case.corner, case.analysis,
             f'{case.step * 1e12:g} ps' if case.analysis.startswith('tran') else '-', 'yes' if case.mismatch else 'no',
             result.get('solver', '-'), f'{case.wire * 1e15:g} fF' if case.wire else '-',
-            result.get('equations', '-'), result['runs'],
+            result.get('equations', '-'), result.get('iterations', '-'),
+            result.get('timepoints', '-') if case.analysis.startswith('tran') else '-', result['runs'],
             f"{result['wall']:.2f}" if 'wall' in result else '-',
             f"{result['cpu']:.2f}" if 'cpu' in result else '-',
             f'{spread[0]:.2f} to {spread[1]:.2f}' if spread else '-',
@@ -370,23 +382,24 @@ def table(results):
 
 
 def periods(results):
-    """Per-period core-seconds from the 10 ns and 5 ns runs of each setup, and what the first period adds."""
-    cpu = {}
-    for result in results:
-        if 'cpu' in result and result['verdict'] == 'PASS':
-            cpu[result['case']] = result['cpu']
-    lines = ['| item | variant | corner | mismatch | solver | wire | step | per period, core-s | start-up, core-s |',
+    """Per-period core-seconds from the 10 ns and 5 ns runs of each setup, and what the first period adds.
+
+    The second estimate takes the iterations that the second period adds at the core-seconds per iteration
+    of the 10 ns run, so that it rests on one timed run instead of a difference of two."""
+    passed = {result['case']: result for result in results if 'cpu' in result and result['verdict'] == 'PASS'}
+    lines = ['| item | variant | corner | wire | step | per period, core-s | start-up, core-s '
+             '| iterations per period | per period from iterations, core-s |',
              '| --- | --- | --- | --- | --- | --- | --- | --- | --- |']
-    for case, five in cpu.items():
-        if case.analysis != 'tran5':
+    for case, five in passed.items():
+        ten = passed.get(case._replace(analysis='tran10'))
+        if case.analysis != 'tran5' or ten is None:
             continue
-        ten = cpu.get(case._replace(analysis='tran10'))
-        if ten is None:
-            continue
-        period = ten - five
-        lines.append('| {} | {} | {} | {} | {} | {} | {:g} ps | {:.2f} | {:.2f} |'.format(
-            case.item, case.variant, case.corner, 'yes' if case.mismatch else 'no', 'KLU' if case.klu else 'SPARSE',
-            f'{case.wire * 1e15:g} fF' if case.wire else '-', case.step * 1e12, period, five - period))
+        period = ten['cpu'] - five['cpu']
+        iterations = ten['iterations'] - five['iterations']
+        lines.append('| {} | {} | {} | {} | {:g} ps | {:.2f} | {:.2f} | {} | {:.2f} |'.format(
+            case.item, case.variant + ('' if case.klu else ', SPARSE'), case.corner,
+            f'{case.wire * 1e15:g} fF' if case.wire else '-', case.step * 1e12, period, five['cpu'] - period,
+            iterations, iterations * ten['cpu'] / ten['iterations']))
     return '\n'.join(lines)
 
 
@@ -396,6 +409,7 @@ def main():
     parser.add_argument('--only', help='run the cases whose name contains this')
     parser.add_argument('--jobs', type=int, default=2)
     parser.add_argument('--repeat', type=int, default=1, help='runs of each case; the table gives medians')
+    parser.add_argument('--reuse', action='store_true', help='read the runs already in the folder')
     arguments = parser.parse_args()
     cases = [case for case in plan() if not arguments.only or arguments.only in name(case)]
     if not cases:
@@ -403,7 +417,7 @@ def main():
     os.makedirs(arguments.out, exist_ok=True)
     work = [(case, repetition) for repetition in range(1, arguments.repeat + 1) for case in cases]
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(arguments.jobs, 2)) as pool:
-        runs = list(pool.map(lambda job: run(job[0], arguments.out, job[1]), work))
+        runs = list(pool.map(lambda job: run(job[0], arguments.out, job[1], arguments.reuse), work))
     results = [combine([found for (case, _), found in zip(work, runs) if case == wanted]) for wanted in cases]
     print(table(results))
     print()
