@@ -5,11 +5,13 @@ export PDK = ihp-sg13g2
 
 BUILD := build
 PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2 nmos_mirror nmos_mirror_vbn rppd_array rppd_array_series
-SCHEMATICS := npn_pair nmos_mirror rppd_array
+CELLS := latch
+SCHEMATICS := npn_pair nmos_mirror rppd_array latch
 BENCHES := tb_pair tb_mirror tb_segments
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
+CELL_GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/spice/%.spice)
 SOURCES := $(wildcard hakmatchcells/*.py hakmatchcells/*/*.py)
 
@@ -26,7 +28,7 @@ $(BUILD)/installed: pyproject.toml
 	@mkdir -p $(BUILD) && touch $@
 
 # VIEWS
-views: $(GDS)
+views: $(GDS) $(CELL_GDS)
 
 $(BUILD)/gds/%.gds $(BUILD)/spice/%.gen.spice: $(SOURCES)
 	$(PYTHON) -m hakmatchcells.build $* --out $(BUILD)

@@ -3,6 +3,7 @@ import argparse
 import os
 import sys
 
+from .cells import latch
 from .primitives import mirror, pair, segments
 
 REFERENCE = {
@@ -15,6 +16,7 @@ REFERENCE = {
     'nmos_mirror_vbn': (mirror.nmos_mirror, dict(reference=0, outputs=(4, 4), w=4.0, l=2.0, fingers=2)),
     'rppd_array': (segments.rppd_array, dict(mode='separate', units=2, pattern='ABBA')),
     'rppd_array_series': (segments.rppd_array, dict(mode='series', segments=8)),
+    'latch': (latch.latch, {}),
 }
 
 

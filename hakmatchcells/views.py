@@ -18,6 +18,12 @@ KIT_DEVICES = {
         'props': ('model=sg13_lv_nmos', 'spiceprefix=X'),
         'spice': 'X{name} {pins} sg13_lv_nmos w={w} l={l} ng={ng} m={m}',
     },
+    'sg13_lv_pmos': {
+        'symbol': 'sg13g2_pr/sg13_lv_pmos.sym',
+        'pins': (('D', 20, 30), ('G', -20, 0), ('S', 20, -30), ('B', 20, 0)),
+        'props': ('model=sg13_lv_pmos', 'spiceprefix=X'),
+        'spice': 'X{name} {pins} sg13_lv_pmos w={w} l={l} ng={ng} m={m}',
+    },
     'rppd': {
         'symbol': 'sg13g2_pr/rppd.sym',
         'pins': (('P', 0, -30), ('M', 0, 30)),
