@@ -245,3 +245,42 @@ def test_command_line_exit_codes(tmp_path, capsys):
     assert cli.main(['centroid', good, bad]) == 1
     assert cli.main(['centroid', bad, str(tmp_path / 'none.gds')]) == 2
     assert cli.main(['nocheck', good]) == 2
+
+
+# CMOS CELLS
+def cmos_cell(layout, name, kinds):
+    cell = layout.create_cell(name)
+    for i, kind in enumerate(kinds):
+        device = cases.pdk.pcell(layout, kind, w='1u', l='0.13u', ng=1)
+        cell.insert(cases.db.CellInstArray(device.cell_index(), cases.db.Trans(i * 3000, 0)))
+    return cell
+
+
+@pytest.mark.parametrize('check', sorted(cli.CHECKS))
+def test_a_cmos_cell_is_not_an_array(check, tmp_path):
+    generated = cases.reference()
+    layout = generated.layout
+    parent = layout.create_cell('parent')
+    parent.insert(cases.db.CellInstArray(generated.cell.cell_index(), cases.db.Trans(0, 0)))
+    logic = cmos_cell(layout, 'logic', ['nmos', 'pmos'])
+    parent.insert(cases.db.CellInstArray(logic.cell_index(), cases.db.Trans(0, 60000)))
+    _, _, results = cli.run(check, cases.write_layout(layout, tmp_path / 'parent.gds'))
+    assert [entry[1] for entry in results] == ['parent/npn_pair@0,0']
+
+
+@pytest.mark.parametrize('check', sorted(cli.CHECKS))
+def test_nmos_only_cell_is_still_an_array(check, tmp_path):
+    layout = cases.pdk.new_layout()
+    cmos_cell(layout, 'row', ['nmos', 'nmos'])
+    result, text, _ = cli.run(check, cases.write_layout(layout, tmp_path / 'row.gds'))
+    assert 'no matched array' not in text
+
+
+@pytest.mark.parametrize('check', sorted(cli.CHECKS))
+def test_only_cmos_cells_is_an_error(check, tmp_path):
+    layout = cases.pdk.new_layout()
+    parent = layout.create_cell('parent')
+    logic = cmos_cell(layout, 'logic', ['pmos', 'nmos'])
+    parent.insert(cases.db.CellInstArray(logic.cell_index(), cases.db.Trans(0, 0)))
+    result, text, _ = cli.run(check, cases.write_layout(layout, tmp_path / 'parent.gds'))
+    assert result == 'ERROR' and 'no matched array' in text

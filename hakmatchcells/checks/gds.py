@@ -47,9 +47,17 @@ def read(path):
     return layout, tops[0]
 
 
+# our CMOS cells place pmos and no matched primitive does, so a cell that places one is logic, not an array
+CMOS_DEVICE = 'pmos'
+
+
 def kind_of(cell):
     base = cell.name.split('$')[0]
     return base if base in DEVICE_PINS else None
+
+
+def is_cmos(cell):
+    return any(instance.cell.name.split('$')[0] == CMOS_DEVICE for instance in cell.each_inst())
 
 
 def _netlist(layout, top):
@@ -134,13 +142,14 @@ def arrays(layout, top):
     """Every matched array at any depth below the top cell, once for each place where it sits.
 
     Each array is read on its own cell, so its devices, roles and ring are those that the array's
-    own shapes and labels give; a cell placed twice is read once and reported at both places."""
+    own shapes and labels give; a cell placed twice is read once and reported at both places. A
+    CMOS cell (one that places a pmos) is not an array."""
     read_cells = {}
     found = []
 
     def visit(cell, path):
         if cell.cell_index() not in read_cells:
-            if any(kind_of(instance.cell) for instance in cell.each_inst()):
+            if any(kind_of(instance.cell) for instance in cell.each_inst()) and not is_cmos(cell):
                 nets = Nets(layout, cell)
                 read_cells[cell.cell_index()] = (devices(layout, cell, nets), nets)
             else:
@@ -158,5 +167,5 @@ def arrays(layout, top):
     visit(top, top.name)
     if not found:
         raise CheckError(f'{top.name}: no matched array (no cell at any depth places a kit device '
-                         f'of the kinds {", ".join(DEVICE_PINS)})')
+                         f'of the kinds {", ".join(DEVICE_PINS)} without a {CMOS_DEVICE})')
     return found
