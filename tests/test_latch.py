@@ -99,7 +99,7 @@ def test_exactly_8_um2_of_input_gate_is_accepted():
 def test_default_netlist_has_the_sizes_of_the_table(reference):
     lines = reference.netlist.splitlines()
     assert '.subckt latch INP INN CLK RST Q QB VDD VSS' in lines
-    for line in ['XM0 TAIL CLK VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2 m=1',
+    for line in ['XM0 TAIL CLK VSS VSS sg13_lv_nmos w=2u l=0.25u ng=2 m=1',
                  'XM1 XP INP TAIL VSS sg13_lv_nmos w=32u l=0.25u ng=16 m=1',
                  'XM2 XN INN TAIL VSS sg13_lv_nmos w=32u l=0.25u ng=16 m=1',
                  'XM3 DP DN XP VSS sg13_lv_nmos w=8u l=0.5u ng=4 m=1',

@@ -16,6 +16,7 @@ SUPPLY = {'nmos': 'VSS', 'pmos': 'VDD'}
 PIECES = {'DP_L': 'NEAR', 'DN_R': 'NEAR', 'DN_L': 'FAR', 'DP_R': 'FAR'}
 STACK_NODES = ('N2', 'N3', 'N4')   # inside the NAND stacks, on shared diffusion
 INPUTS = ('INP', 'INN')            # reach their gates through a turn, on balanced routes
+FEED_SHIELDS = ('FEED_VSS_LOW', 'FEED_VSS_MIDDLE', 'FEED_VSS_HIGH')   # below, between and above the feeds
 
 # tracks of each row, from the rails inwards; the nets of one tuple share a track where they can.
 # The gate tracks and the feeds of INP and INN follow on top of the NMOS tracks
@@ -456,7 +457,7 @@ def assign_tracks(columns, reach, order):
     return tracks, spans
 
 
-def latch(name='latch', tail_width=1.0, tail_length=0.5, tail_fingers=2, input_width=32.0, input_length=0.25,
+def latch(name='latch', tail_width=2.0, tail_length=0.25, tail_fingers=2, input_width=32.0, input_length=0.25,
           input_fingers=16, cross_nmos_width=8.0, cross_pmos_width=8.0, cross_length=0.5, cross_fingers=4,
           reset_width=1.0, buffer_nmos_width=0.5, buffer_pmos_width=1.0, driver_nmos_width=1.0,
           driver_pmos_width=2.0, gate_nmos_width=1.0, gate_pmos_width=2.0, length=0.13, layout=None, note=''):
@@ -515,10 +516,14 @@ def latch(name='latch', tail_width=1.0, tail_length=0.5, tail_fingers=2, input_w
     # PORT JOGS
     # each edge port leaves its NMOS track on a Metal2 jog beyond the shields, the first port
     # innermost, and its stub runs from the jog to the cell edge
+    # A VSS column stands between the jogs of INN and CLK as far from INN as the shield column is
+    # from INP, so that both input jogs have the same neighbours
     jogs = {}
     for side, sign, inner in (('left', -1, shield_left - TRACK_END), ('right', 1, shield_right + TRACK_END)):
         for k, net in enumerate(EDGE_PORTS[side]):
-            jogs[net] = inner + sign * (k + 1) * COLUMN_PITCH
+            beyond = COLUMN_PITCH + TRACK_END if side == 'left' and k >= len(INPUTS) else 0
+            jogs[net] = inner + sign * ((k + 1) * COLUMN_PITCH + beyond)
+    jog_shield = jogs['INN'] - (COLUMN_PITCH + TRACK_END)
     cell_left = min(jogs.values()) - PORT_EDGE
     cell_right = max(jogs.values()) + PORT_EDGE
 
@@ -540,11 +545,16 @@ def latch(name='latch', tail_width=1.0, tail_length=0.5, tail_fingers=2, input_w
     # Metal2 and Metal3 and one count of vias from stub to gate
     gate = {net: [c[0] for c in columns['nmos'] if c[1] == net + '_GATE'] for net in INPUTS}
     turns = {'INP': -PORT_PITCH // 2, 'INN': PORT_PITCH // 2}
+    # Each feed runs between two VSS shield tracks, which keep it from RST and CLK and give INP
+    # and INN the same capacitance to every other net
     highest = max(tracks['nmos'].values())
-    tracks['nmos'].update(INP_GATE=highest + 1, INN_GATE=highest + 1, INP=highest + 2, INN=highest + 3)
+    tracks['nmos'].update(INP_GATE=highest + 1, INN_GATE=highest + 1, INP=highest + 3, INN=highest + 5)
     for net in INPUTS:
         spans['nmos'][net + '_GATE'] = extend(min(gate[net] + [turns[net]]), max(gate[net] + [turns[net]]))
         spans['nmos'][net] = extend(jogs[net], mirror)
+    for k, shield in enumerate(FEED_SHIELDS):
+        tracks['nmos'][shield] = highest + 2 + 2 * k
+        spans['nmos'][shield] = (jogs['INN'] - TRACK_END, shield_right + TRACK_END)
 
     # PIECES
     # the DP and DN pieces of one half reach as far as those of the other, and end at the Metal2
@@ -711,7 +721,10 @@ def latch(name='latch', tail_width=1.0, tail_length=0.5, tail_fingers=2, input_w
         draw.box(top, 'Metal3', shield_left - TRACK_END, y - TRACK // 2, shield_right + TRACK_END, y + TRACK // 2)
         for x in (shield_left, shield_right):
             draw.via_array(top, 'Via2', x, y)
-    for x in (shield_left, shield_right):
+    for shield in FEED_SHIELDS:
+        for x in (shield_left, shield_right):
+            draw.via_array(top, 'Via2', x, track_y['nmos'][shield])
+    for x in (shield_left, shield_right, jog_shield):
         draw.box(top, 'Metal2', x - STRAP // 2, RAIL // 2, x + STRAP // 2, shielded['CENTRE_VSS'] + half_strap)
         draw.box(top, 'Metal2', x - STRAP // 2, shielded['CENTRE_VDD'] - half_strap, x + STRAP // 2,
                  rail_p + RAIL // 2)
