@@ -20,12 +20,14 @@ CORNERS = {
 SEED = 1
 
 # VARIANTS
-# units per side, and whether the preamplifiers are averaged (17 of them, the end ones without a latch)
+# units per side, whether the preamplifiers are averaged (17 of them, the end ones without a latch),
+# and the load and latch subcircuits; n12r has the loads and the latch of the drawn comparator
 VARIANTS = {
-    'n8': (8, False),
-    'n12': (12, False),
-    'n16': (16, False),
-    'avg4': (4, True),
+    'n8': (8, False, 'load', 'latch'),
+    'n12': (12, False, 'load', 'latch'),
+    'n16': (16, False, 'load', 'latch'),
+    'avg4': (4, True, 'load', 'latch'),
+    'n12r': (12, False, 'load_revised', 'latch_revised'),
 }
 COMPARATORS = range(1, 16)
 LSB = 0.025
@@ -62,7 +64,7 @@ def header(corner, mismatch):
     return '\n'.join(lines) + '\n'
 
 
-def preamp(units):
+def preamp(units, load='load'):
     """Quad pair of units per side on two tails, with its two loads."""
     lines = [f'.subckt preamp VINP VINN VREFP VREFN VBN PAP PAN VDD VSS wire=0']
     sides = (('PA', 'PAN', 'VINP', 'TP'), ('PB', 'PAP', 'VREFP', 'TP'),
@@ -70,8 +72,8 @@ def preamp(units):
     for side, collector, base, emitter in sides:
         for i in range(1, units + 1):
             lines.append(f'XQ{side}{i} {collector} {base} {emitter} VSS npn13G2 Nx=1')
-    lines += ['XLOADP VDD PAP VSS load wire={wire}',
-              'XLOADN VDD PAN VSS load wire={wire}',
+    lines += [f'XLOADP VDD PAP VSS {load} wire={{wire}}',
+              f'XLOADN VDD PAN VSS {load} wire={{wire}}',
               'XTAILP TP VBN VSS tail',
               'XTAILN TN VBN VSS tail',
               '.if (wire > 0)',
@@ -82,14 +84,14 @@ def preamp(units):
 
 
 def column(variant, wire):
-    units, averaged = VARIANTS[variant]
+    units, averaged, _, latch = VARIANTS[variant]
     slices = range(0, 17) if averaged else COMPARATORS
     lines = ['Xladder ' + ' '.join(f'T{k}' for k in range(17)) + ' 0 ladder',
              'Xbias VBN 0 bias']
     for k in slices:
         lines.append(f'XP{k} VINP VINN T{k} T{16 - k} VBN PAP{k} PAN{k} VDD 0 preamp wire={wire}')
     for k in COMPARATORS:
-        lines.append(f'XL{k} PAP{k} PAN{k} CLK RST Q{k} QB{k} VDD 0 latch wire={wire}')
+        lines.append(f'XL{k} PAP{k} PAN{k} CLK RST Q{k} QB{k} VDD 0 {latch} wire={wire}')
     if averaged:
         for k in range(0, 16):
             for side in ('PAP', 'PAN'):
@@ -148,11 +150,11 @@ def control(analysis, step=STEP):
 
 
 def deck(case):
-    units, _ = VARIANTS[case.variant]
+    units, _, load, _ = VARIANTS[case.variant]
     title = f'stand-in {case.variant} {case.corner} {case.analysis}'
     return (f'{title}\n' + header(case.corner, case.mismatch)
             + ('.options klu\n' if case.klu else '')
-            + f'.include {HERE}/cells.spice\n' + preamp(units) + column(case.variant, case.wire)
+            + f'.include {HERE}/cells.spice\n' + preamp(units, load) + column(case.variant, case.wire)
             + stimulus() + control(case.analysis, case.step) + '.end\n')
 
 
@@ -288,7 +290,7 @@ def run(case, out, repetition, reuse=False):
     environment = dict(os.environ, PDK='ihp-sg13g2', OMP_NUM_THREADS='1')
     with open(os.path.join(folder, 'ngspice.log'), 'w') as log:
         subprocess.run(['/usr/bin/time', '-f', '%e %U %S', '-o', 'time.txt', 'ngspice', '-b', 'deck.sp'],
-                       cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment, timeout=3600)
+                       cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
     return row(case, folder)
 
 
@@ -357,6 +359,12 @@ def plan():
     for step in STEPS:
         for analysis in ('tran5', 'tran10'):
             cases.append(Case(7, 'n12', 'typ', analysis, False, True, 0, step))
+    for corner in CORNERS:
+        for analysis in ('op', 'tran5', 'tran10', 'dc'):
+            cases.append(Case(8, 'n12r', corner, analysis, False, True, 0))
+        cases.append(Case(8, 'n12r', corner, 'dcsplit', True, True, 0))
+        for analysis in ('tran5', 'tran10'):
+            cases.append(Case(8, 'n12r', corner, analysis, False, True, 0, 50e-12))
     return cases
 
 
