@@ -18,6 +18,7 @@ REFERENCE = {
     'rppd_array_series': (segments.rppd_array, dict(mode='series', segments=8)),
     'latch': (latch.latch, {}),
 }
+HAND_DRAWN = {'latch'}   # schematic and symbol hand-written in xschem/, so the build writes neither
 
 
 def note(name):
@@ -27,8 +28,9 @@ def note(name):
 
 def build(name, out):
     generator, params = REFERENCE[name]
-    generated = generator(name=name, schematic_dir=os.path.join(out, 'xschem'), note=note(name),
-                          **params)
+    if name not in HAND_DRAWN:
+        params = dict(params, schematic_dir=os.path.join(out, 'xschem'))
+    generated = generator(name=name, note=note(name), **params)
     os.makedirs(os.path.join(out, 'gds'), exist_ok=True)
     os.makedirs(os.path.join(out, 'spice'), exist_ok=True)
     generated.layout.write(os.path.join(out, 'gds', f'{name}.gds'))

@@ -123,6 +123,11 @@ def generated(layout, cell, netlist, left, right, units, schematic_dir=None):
     return result
 
 
+def hand_drawn(layout, cell, netlist, units):
+    """The result for a cell whose schematic and symbol are hand-written in xschem/, so it has neither view."""
+    return Generated(layout, cell, None, netlist.spice(), None, units, list(netlist.ports))
+
+
 def write(directory, name, texts):
     """Write the views of one instance; texts maps a suffix to its text."""
     os.makedirs(directory, exist_ok=True)
