@@ -1,4 +1,4 @@
-"""StrongARM latch with an NMOS input pair, followed by a NAND SR latch that RST clears."""
+"""StrongARM latch with an NMOS input pair, two inverters on each output and a NAND SR latch that RST clears."""
 from dataclasses import dataclass, field, replace
 from fractions import Fraction
 
@@ -7,14 +7,28 @@ import klayout.db as db
 from .. import draw, pdk, views
 
 PORTS = ['INP', 'INN', 'CLK', 'RST', 'Q', 'QB', 'VDD', 'VSS']
+EDGE_PORTS = {'left': ['INP', 'INN', 'CLK', 'RST'], 'right': ['Q', 'QB']}   # on stubs, from the top down
+SIDE = {'XP': 'XN', 'INP': 'INN', 'DP': 'DN', 'DN': 'DP', 'SP': 'SN', 'SPB': 'SNB', 'M1': 'M2', 'M3': 'M4',
+        'M5': 'M6', 'M7': 'M8', 'M9': 'M10', 'M23': 'M27', 'M24': 'M28', 'M25': 'M29', 'M26': 'M30'}
 SUPPLY = {'nmos': 'VSS', 'pmos': 'VDD'}
-OUTPUTS = ('DP', 'DN')   # the StrongARM's outputs, on the middle block of tracks
+# DP and DN change tracks at the centre line: in each half, the net that the devices of that half
+# drain takes the track nearer the row and the other net the farther one
+PIECES = {'DP_L': 'NEAR', 'DN_R': 'NEAR', 'DN_L': 'FAR', 'DP_R': 'FAR'}
 STACK_NODES = ('N2', 'N3', 'N4')   # inside the NAND stacks, on shared diffusion
+INPUTS = ('INP', 'INN')            # reach their gates through a turn, on balanced routes
 
-# tracks of each row, from the rails inwards; the nets of one tuple share a track where they can
-ORDER = {'nmos': [('TAIL', 'RSTB'), ('XP', 'XN'), ('INP', 'CLK', 'INN'), ('Q',), ('QB',), ('RST',)],
-         'pmos': [('XP', 'XN'), ('CLK',), ('Q',), ('QB',), ('RSTB',), ('RST',)]}
-MIDDLE = ['SHIELD_VSS', 'DP_NMOS', 'DN_NMOS', 'SHIELD_MIDDLE', 'DP_PMOS', 'DN_PMOS', 'SHIELD_VDD']
+# tracks of each row, from the rails inwards; the nets of one tuple share a track where they can.
+# The gate tracks and the feeds of INP and INN follow on top of the NMOS tracks
+ORDER = {'nmos': [('XP', 'XN'), ('TAIL', 'RSTB'), ('SP', 'SN'), ('SPB', 'SNB'), ('Q',), ('QB',), ('CLK',), ('RST',)],
+         'pmos': [('XP', 'XN'), ('SP', 'SN'), ('SPB', 'SNB'), ('CLK',), ('Q',), ('QB',), ('RSTB',), ('RST',)]}
+PAIRS = [('DP_L', 'DN_R'), ('XP', 'XN'), ('SP', 'SN'), ('SPB', 'SNB'), ('Q', 'QB')]   # mirrored
+SENSITIVE = ('DP_L', 'DN_L', 'DP_R', 'DN_R', 'XP', 'XN')
+MIDDLE = ['SHIELD_VSS', 'NEAR_NMOS', 'SHIELD_NMOS', 'FAR_NMOS', 'CENTRE_VSS', 'CENTRE_VDD', 'FAR_PMOS', 'SHIELD_PMOS',
+          'NEAR_PMOS', 'SHIELD_VDD']
+SHIELDS = ['SHIELD_VSS', 'SHIELD_NMOS', 'CENTRE_VSS', 'CENTRE_VDD', 'SHIELD_PMOS', 'SHIELD_VDD']   # VSS, then VDD
+# the level at which each net crosses in each row: one crossing of each net lies at the centre
+# shields, the other at the outer shield of the block
+CROSSING = {'nmos': {'DP': 'CENTRE_VSS', 'DN': 'SHIELD_VSS'}, 'pmos': {'DP': 'SHIELD_VDD', 'DN': 'CENTRE_VDD'}}
 
 # the kit's limits for sg13_lv_nmos and sg13_lv_pmos, in nm
 MIN_LENGTH = 130
@@ -22,6 +36,8 @@ MIN_FINGER_WIDTH = 150
 NARROW_FINGER = 300   # the PCells draw no contacts on a narrower finger off the 10 nm grid
 NARROW_GRID = 10
 MIN_INPUT_AREA = Fraction(8)   # um2 of gate per input device
+FINGERS = {'tail_width': 'tail_fingers', 'input_width': 'input_fingers', 'cross_nmos_width': 'cross_fingers',
+           'cross_pmos_width': 'cross_fingers'}
 
 RAIL = 1000           # Metal1, Metal2 and Metal3 rails
 TAP = 400             # tap Activ in the middle of each rail
@@ -49,6 +65,11 @@ ALONE_CLEAR = 1200    # the same for a net without a partner
 WELL_OVER_ACTIV = 400
 PSD_OVER_ACTIV = (180, 300)   # sides, ends
 EDGE = 400            # outline of the groups to the cell edge
+PORT_PITCH = 2000     # between the port stubs of one edge
+PORT_CLEAR = 1000     # other Metal3 from a port stub at the edge
+PORT_EDGE = 1500      # the outer port jog from the cell edge
+CROSSING_END = 500    # the near pieces of DP and DN end this far from the centre line, the far ones a
+                      # column pitch further
 
 
 @dataclass
@@ -118,7 +139,7 @@ def check_parameters(sizes, fingers):
             raise ValueError(f'{parameter}: {sizes[parameter]} um is below the {MIN_LENGTH / 1000} um '
                              f'that the kit models')
     for parameter in [p for p in nm if p.endswith('width')]:
-        count = fingers.get(parameter.replace('width', 'fingers'), 1)
+        count = fingers.get(FINGERS.get(parameter), 1)
         finger = Fraction(nm[parameter], count)
         if finger < MIN_FINGER_WIDTH:
             raise ValueError(f'{parameter}: {sizes[parameter]} um on {count} fingers is under the '
@@ -140,52 +161,65 @@ def check_parameters(sizes, fingers):
 
 def groups(nm, fingers):
     """The rows from left to right: (left groups, centre group, right groups) for NMOS and PMOS."""
-    tail = Group('nmos', nm['tail_width'], nm['tail_length'], fingers['tail_fingers'], [('M0', 'TAIL')],
-                 ['VSS', 'TAIL'] * (fingers['tail_fingers'] // 2) + ['VSS'], ['CLK'] * fingers['tail_fingers'],
-                 [(tuple(range(fingers['tail_fingers'])), (('strip', 0), ('strip', fingers['tail_fingers'])),
-                   (('strip', 0), ('strip', fingers['tail_fingers'])))])
+    def inverter(kind, width, name, gate, drain):
+        # the gate contact sits over the supply strip, on the side towards the StrongARM
+        return Group(kind, width, nm['length'], 1, [(name, drain)], [drain, SUPPLY[kind]], [gate],
+                     [((0,), (('strip', 1),), (('strip', 1),))])
+
+    def all_fingers(count, first=0):
+        return tuple(range(first, first + count)), tuple(('finger', i) for i in range(first, first + count))
+
+    count = fingers['tail_fingers']
+    tail = Group('nmos', nm['tail_width'], nm['tail_length'], count, [('M0', 'TAIL')],
+                 ['VSS', 'TAIL'] * (count // 2) + ['VSS'], ['CLK'] * count,
+                 [(tuple(range(count)), (('strip', 0), ('strip', count)), (('strip', 0), ('strip', count)))])
     count = fingers['input_fingers']
     input_p = Group('nmos', nm['input_width'], nm['input_length'], count, [('M1', 'XP')],
                     ['TAIL', 'XP'] * (count // 2) + ['TAIL'], ['INP'] * count,
-                    [(tuple(range(count)), tuple(('finger', i) for i in range(count)), (('finger', 0),))])
-    cross_p = Group('nmos', nm['cross_nmos_width'], nm['length'], 1, [('M3', 'DP')], ['DP', 'XP'], ['DN'],
-                    [((0,), ('left',), ('left',))])
-    # DP and DN each drive the device at the foot of their stack, whose channel reaches VSS in
-    # either state of the SR latch. At the top of the stack the channel under DP floats or not
-    # with Q, and that load difference gave the latch hysteresis. Their contacts lie beyond the
-    # VSS strip, away from the other gates of the stack
+                    [all_fingers(count) + ((('finger', 0),),)])
+    count = fingers['cross_fingers']
+    cross_p = Group('nmos', nm['cross_nmos_width'], nm['cross_length'], count, [('M3', 'DP')],
+                    ['XP', 'DP'] * (count // 2) + ['XP'], ['DN'] * count, [all_fingers(count) + (('left',),)])
+    buffer_n = inverter('nmos', nm['buffer_nmos_width'], 'M23', 'DP', 'SP')
+    driver_n = inverter('nmos', nm['driver_nmos_width'], 'M25', 'SP', 'SPB')
+    # SPB and SNB each drive the device at the foot of their stack, whose channel reaches VSS in
+    # either state of the SR latch. At the top of the stack the channel under the gate floats or
+    # not with Q, and that load difference gave the latch hysteresis. Their contacts lie beyond
+    # the VSS strip, away from the other gates of the stack
     nand2_n = Group('nmos', nm['gate_nmos_width'], nm['length'], 1, [('M14', 'Q'), ('M13', 'N2')],
-                    ['Q', 'N2', 'VSS'], ['QB', 'DP'],
+                    ['Q', 'N2', 'VSS'], ['QB', 'SPB'],
                     [((0,), ('left',), ('left',)), ((1,), ('right',), ('right',))], SR_GAP)
     nand3_n = Group('nmos', nm['gate_nmos_width'], nm['length'], 1,
-                    [('M19', 'QB'), ('M18', 'N3'), ('M17', 'N4')], ['QB', 'N3', 'N4', 'VSS'], ['Q', 'RSTB', 'DN'],
+                    [('M17', 'N4'), ('M18', 'N3'), ('M19', 'QB')], ['VSS', 'N4', 'N3', 'QB'], ['SNB', 'RSTB', 'Q'],
                     [((0,), ('left',), ('left',)), ((1,), (('finger', 1),), (('finger', 1),)),
                      ((2,), ('right',), ('right',))], SR_GAP)
     inverter_n = Group('nmos', nm['gate_nmos_width'], nm['length'], 1, [('M11', 'RSTB')], ['VSS', 'RSTB'],
                        ['RST'], [((0,), (('strip', 0),), (('strip', 0),))])
-    side = {'XP': 'XN', 'INP': 'INN', 'DP': 'DN', 'DN': 'DP', 'M1': 'M2', 'M3': 'M4', 'M7': 'M8', 'M9': 'M10'}
-    nmos = ([nand2_n, cross_p, input_p], tail,
-            [input_p.mirrored(side), cross_p.mirrored(side), nand3_n.mirrored(), inverter_n])
+    left = [nand2_n, driver_n, buffer_n, cross_p, input_p]
+    nmos = (left, tail, [g.mirrored(SIDE) for g in left[:0:-1]] + [nand3_n, inverter_n])
 
-    cross_pmos = Group('pmos', nm['cross_pmos_width'], nm['length'], 1, [('M5', 'DP'), ('M6', 'DN')],
-                       ['DP', 'VDD', 'DN'], ['DN', 'DP'],
-                       [((0,), ('left',), ('left',)), ((1,), ('right',), ('right',))])
+    count = fingers['cross_fingers']
+    cross_pmos = Group('pmos', nm['cross_pmos_width'], nm['cross_length'], count, [('M5', 'DP')],
+                       ['VDD', 'DP'] * (count // 2) + ['VDD'], ['DN'] * count, [all_fingers(count) + (('left',),)])
     reset_p = Group('pmos', nm['reset_width'], nm['length'], 1, [('M9', 'XP'), ('M7', 'DP')],
                     ['XP', 'VDD', 'DP'], ['CLK', 'CLK'], [((0, 1), (('strip', 1),), (('strip', 1),))])
-    reset_n = reset_p.mirrored(side)
-    nand2_p = Group('pmos', nm['gate_pmos_width'], nm['length'], 1, [('M15', 'Q'), ('M16', 'Q')],
-                    ['Q', 'VDD', 'Q'], ['DP', 'QB'],
+    buffer_p = inverter('pmos', nm['buffer_pmos_width'], 'M24', 'DP', 'SP')
+    driver_p = inverter('pmos', nm['driver_pmos_width'], 'M26', 'SP', 'SPB')
+    nand2_p = Group('pmos', nm['gate_pmos_width'], nm['length'], 1, [('M16', 'Q'), ('M15', 'Q')],
+                    ['Q', 'VDD', 'Q'], ['QB', 'SPB'],
                     [((0,), ('left',), ('left',)), ((1,), ('right',), ('right',))], SR_GAP)
     nand3_p = Group('pmos', nm['gate_pmos_width'], nm['length'], 1, [('M20', 'QB'), ('M21', 'QB')],
-                    ['QB', 'VDD', 'QB'], ['DN', 'Q'],
-                    [((0,), ('left',), ('left',)), ((1,), ('right',), ('right',))])
+                    ['QB', 'VDD', 'QB'], ['SNB', 'Q'],
+                    [((0,), ('left',), ('left',)), ((1,), ('right',), ('right',))], SR_GAP)
     nand3_reset = Group('pmos', nm['gate_pmos_width'], nm['length'], 1, [('M22', 'QB')], ['VDD', 'QB'],
-                        ['RSTB'], [((0,), (('strip', 0),), (('strip', 0),))], SR_GAP)
+                        ['RSTB'], [((0,), (('strip', 0),), (('strip', 0),))])
     inverter_p = Group('pmos', nm['gate_pmos_width'], nm['length'], 1, [('M12', 'RSTB')], ['VDD', 'RSTB'],
                        ['RST'], [((0,), (('strip', 0),), (('strip', 0),))])
-    # the NAND3 pair mirrors the NAND2 pair at the far end, with the reset device and the
-    # inverter between it and the StrongARM
-    pmos = ([nand2_p, reset_p], cross_pmos, [reset_n, nand3_reset, inverter_p, nand3_p.mirrored()])
+    # the two sides mirror each other about the centre line, where the cross-coupled pair leaves
+    # room for the crossing of DP and DN; the reset device of the NAND3 and the RST inverter
+    # follow at the right end
+    left = [nand2_p, driver_p, buffer_p, reset_p, cross_pmos]
+    pmos = (left, None, [g.mirrored(SIDE) for g in left[:0:-1]] + [nand3_p, nand3_reset, inverter_p])
     return nmos, pmos
 
 
@@ -304,31 +338,39 @@ def offset(left, right, space=0):
     return gap + (-gap) % pdk.GRID_NM
 
 
-def place_row(left, centre, right):
-    centre.x = -pdk.snap(centre.activ.width() / 2)
-    x = centre.x
-    neighbour = centre
+def place_row(left, centre, right, clear=0):
+    """Place the groups of a row; without a centre group the innermost columns keep `clear` from the centre line."""
+    if centre is None:
+        inner = left[-1]
+        x = min(-inner.outline.right - GROUP_GAP // 2, -clear - max(c[0] for c in inner.columns))
+        inner.x = x - x % pdk.GRID_NM
+        inner = right[0]
+        x = max(GROUP_GAP // 2 - inner.outline.left, clear - min(c[0] for c in inner.columns))
+        inner.x = x + -x % pdk.GRID_NM
+        neighbours = (left[-1], right[0])
+        left, right = left[:-1], right[1:]
+    else:
+        centre.x = -pdk.snap(centre.activ.width() / 2)
+        neighbours = (centre, centre)
+    neighbour = neighbours[0]
     for placed in left[::-1]:
-        x -= offset(placed, neighbour, placed.group.space)
-        placed.x = x
+        placed.x = neighbour.x - offset(placed, neighbour, placed.group.space)
         neighbour = placed
-    x = centre.x
-    neighbour = centre
+    neighbour = neighbours[1]
     for placed in right:
-        x += offset(neighbour, placed, placed.group.space)
-        placed.x = x
+        placed.x = neighbour.x + offset(neighbour, placed, placed.group.space)
         neighbour = placed
-    return left + [centre] + right
+    return left + ([centre] if centre else list(neighbours)) + right
 
 
-def connectors(columns, pairs, centred, sensitive):
-    """Metal4 column of each net that both rows reach.
+def connectors(columns, pairs, centred, sensitive, apart=()):
+    """Metal4 column of each net that both rows reach, but those in `apart`.
 
     A centred net takes the centre line, the nets of a pair take columns mirrored about it, and
     any other net a column near the middle of the overlap of its columns (or of the gap between
     them). No connector passes over a column of a sensitive net other than its own, and only
     the sensitive and centred nets cross the span of the sensitive columns."""
-    nets = sorted({c[1] for c in columns['nmos']} & {c[1] for c in columns['pmos']})
+    nets = sorted(({c[1] for c in columns['nmos']} & {c[1] for c in columns['pmos']}) - set(apart))
     pairs = [pair for pair in pairs if set(pair) <= set(nets)]
     paired = {net for pair in pairs for net in pair}
     alone = [net for net in nets if net not in paired and net not in centred]
@@ -371,20 +413,24 @@ def connectors(columns, pairs, centred, sensitive):
     return taken
 
 
+def extend(low, high):
+    """A track over the x from low to high, with its ends beyond them and the least Metal3 length."""
+    end = max(TRACK_END, (MIN_STRAP - (high - low)) // 2 + 5)
+    return pdk.snap(low - end), pdk.snap(high + end)
+
+
 def assign_tracks(columns, reach, order):
     """Track index and span of each net; nets in one tuple of `order` share a track, if their spans allow.
 
-    reach holds further x that a net's track must cover (its Metal4 connector)."""
+    reach holds further x that a net's track must cover (its Metal4 connector, its port jog)."""
     spans = {}
     for x, net, _, _ in columns:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
-    for net, x in reach.items():
+    for net, xs in reach.items():
         if net in spans:
-            spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
-    for net, (low, high) in spans.items():
-        end = max(TRACK_END, (MIN_STRAP - (high - low)) // 2 + 5)
-        spans[net] = (pdk.snap(low - end), pdk.snap(high + end))
+            spans[net] = (min([spans[net][0]] + xs), max([spans[net][1]] + xs))
+    spans = {net: extend(*span) for net, span in spans.items()}
     tracks, taken, sharing = {}, [], []
     for nets in order:
         nets = [net for net in nets if net in spans]
@@ -410,17 +456,21 @@ def assign_tracks(columns, reach, order):
     return tracks, spans
 
 
-def latch(name='latch', tail_width=4.0, tail_length=0.13, tail_fingers=2, input_width=8.0, input_length=1.0,
-          input_fingers=4, cross_nmos_width=2.0, cross_pmos_width=2.0, reset_width=1.0, gate_nmos_width=1.0,
-          gate_pmos_width=2.0, length=0.13, layout=None, schematic_dir=None, note=''):
-    """Draw the latch; returns the cell, its symbol, netlist and schematic, and the placed groups.
+def latch(name='latch', tail_width=1.0, tail_length=0.5, tail_fingers=2, input_width=32.0, input_length=0.25,
+          input_fingers=16, cross_nmos_width=8.0, cross_pmos_width=8.0, cross_length=0.5, cross_fingers=4,
+          reset_width=1.0, buffer_nmos_width=0.5, buffer_pmos_width=1.0, driver_nmos_width=1.0,
+          driver_pmos_width=2.0, gate_nmos_width=1.0, gate_pmos_width=2.0, length=0.13, layout=None, note=''):
+    """Draw the latch; returns the cell, its netlist and the placed groups.
 
-    length is the channel length of every device but the tail and the input pair."""
+    The buffer inverters take DP and DN, the driver inverters drive the SR latch. length is the
+    channel length of the reset devices, the inverters and the SR latch."""
     sizes = dict(tail_width=tail_width, tail_length=tail_length, input_width=input_width,
                  input_length=input_length, cross_nmos_width=cross_nmos_width, cross_pmos_width=cross_pmos_width,
-                 reset_width=reset_width, gate_nmos_width=gate_nmos_width, gate_pmos_width=gate_pmos_width,
-                 length=length)
-    fingers = dict(tail_fingers=tail_fingers, input_fingers=input_fingers)
+                 cross_length=cross_length, reset_width=reset_width, buffer_nmos_width=buffer_nmos_width,
+                 buffer_pmos_width=buffer_pmos_width, driver_nmos_width=driver_nmos_width,
+                 driver_pmos_width=driver_pmos_width, gate_nmos_width=gate_nmos_width,
+                 gate_pmos_width=gate_pmos_width, length=length)
+    fingers = dict(tail_fingers=tail_fingers, input_fingers=input_fingers, cross_fingers=cross_fingers)
     nm = check_parameters(sizes, fingers)
 
     layout = layout or pdk.new_layout()
@@ -428,8 +478,9 @@ def latch(name='latch', tail_width=4.0, tail_length=0.13, tail_fingers=2, input_
     cache = {}
     rows = {}
     for kind, (left, centre, right) in zip(('nmos', 'pmos'), groups(nm, fingers)):
-        rows[kind] = place_row([build_group(layout, g, cache) for g in left], build_group(layout, centre, cache),
-                               [build_group(layout, g, cache) for g in right])
+        rows[kind] = place_row([build_group(layout, g, cache) for g in left],
+                               centre and build_group(layout, centre, cache),
+                               [build_group(layout, g, cache) for g in right], CROSSING_END + 2 * COLUMN_PITCH)
 
     # OUTLINE
     everything = db.Box()
@@ -438,50 +489,108 @@ def latch(name='latch', tail_width=4.0, tail_length=0.13, tail_fingers=2, input_
             everything += placed.outline.moved(placed.x, 0)
     # TRACKS
     # columns are (x, net, low, high), with y from the row line: the bottom of the NMOS Activ and
-    # the top of the PMOS Activ
+    # the top of the PMOS Activ. The columns of DP and DN are named by their half (PIECES), and
+    # those of the input gates apart from the feeds of INP and INN
     columns, tracks, spans = {}, {}, {}
     for kind, row in rows.items():
-        columns[kind] = [(placed.x + x, net, low - placed.drop, high - placed.drop)
-                         for placed in row for x, net, low, high in placed.columns]
+        columns[kind] = []
+        for placed in row:
+            for x, net, low, high in placed.columns:
+                x += placed.x
+                if net in ('DP', 'DN'):
+                    net = f'{net}_{"L" if x < 0 else "R"}'
+                elif net in INPUTS:
+                    net += '_GATE'
+                columns[kind].append((x, net, low - placed.drop, high - placed.drop))
         xs = sorted(columns[kind])
         for a, b in zip(xs, xs[1:]):
             if b[0] - a[0] < COLUMN_PITCH:
                 raise RuntimeError(f'{kind} columns of {a[1]} and {b[1]} are {b[0] - a[0]} nm apart')
-    joins = connectors(columns, [('DP', 'DN'), ('XP', 'XN'), ('Q', 'QB')], ['CLK'], ('DP', 'DN', 'XP', 'XN'))
+    joins = connectors(columns, PAIRS, ['CLK'], SENSITIVE, apart=('DN_L', 'DP_R'))
     for x in joins.values():
         everything += db.Box(x - TRACK_END, everything.bottom, x + TRACK_END, everything.top)
     shield_left = everything.left - COLUMN_PITCH + 150
     shield_right = everything.right + COLUMN_PITCH - 150
-    cell_left, cell_right = shield_left - EDGE, shield_right + EDGE
+
+    # PORT JOGS
+    # each edge port leaves its NMOS track on a Metal2 jog beyond the shields, the first port
+    # innermost, and its stub runs from the jog to the cell edge
+    jogs = {}
+    for side, sign, inner in (('left', -1, shield_left - TRACK_END), ('right', 1, shield_right + TRACK_END)):
+        for k, net in enumerate(EDGE_PORTS[side]):
+            jogs[net] = inner + sign * (k + 1) * COLUMN_PITCH
+    cell_left = min(jogs.values()) - PORT_EDGE
+    cell_right = max(jogs.values()) + PORT_EDGE
+
+    # a left port's track also reaches as far right of the centre line as the groups reach left of
+    # it, so that XP and XN, DP and DN see the same length of it
+    mirror = min(-everything.left, everything.right)
     for kind in rows:
-        tracks[kind], spans[kind] = assign_tracks([c for c in columns[kind] if c[1] not in OUTPUTS], joins,
-                                                  ORDER[kind])
-        both = [c for c in columns[kind] if c[1] in OUTPUTS]
-        shared = assign_tracks([(x, 'DP', low, high) for x, _, low, high in both], {}, [('DP',)])[1]['DP']
-        for net in OUTPUTS:
-            spans[kind][net] = (min(shared[0], joins[net] - TRACK_END), max(shared[1], joins[net] + TRACK_END))
+        reach = {net: [x] for net, x in joins.items()}
+        if kind == 'nmos':
+            for net, x in jogs.items():
+                reach[net] = reach.get(net, []) + [x] + ([mirror] if net in EDGE_PORTS['left'] else [])
+        ordinary = [c for c in columns[kind] if c[1] not in PIECES and not c[1].endswith('_GATE')]
+        tracks[kind], spans[kind] = assign_tracks(ordinary, reach, ORDER[kind])
+
+    # INPUT ROUTES
+    # each input feed runs from its jog to a turn near the centre line, and a gate track from the
+    # turn to the gate column; INP turns back to the left. The turn of INP lies half the height
+    # between the two stubs left of the centre line, so that both routes have one length of
+    # Metal2 and Metal3 and one count of vias from stub to gate
+    gate = {net: [c[0] for c in columns['nmos'] if c[1] == net + '_GATE'] for net in INPUTS}
+    turns = {'INP': -PORT_PITCH // 2, 'INN': PORT_PITCH // 2}
+    highest = max(tracks['nmos'].values())
+    tracks['nmos'].update(INP_GATE=highest + 1, INN_GATE=highest + 1, INP=highest + 2, INN=highest + 3)
+    for net in INPUTS:
+        spans['nmos'][net + '_GATE'] = extend(min(gate[net] + [turns[net]]), max(gate[net] + [turns[net]]))
+        spans['nmos'][net] = extend(jogs[net], mirror)
+
+    # PIECES
+    # the DP and DN pieces of one half reach as far as those of the other, and end at the Metal2
+    # jogs of the crossing. The crossing joins the pieces of one row, and the near pieces take the
+    # connectors
+    extent = max([abs(c[0]) for kind in rows for c in columns[kind] if c[1] in PIECES]
+                 + [abs(joins[net]) for net in PIECES if net in joins]) + TRACK_END
+    inner = {'DP_L': -CROSSING_END, 'DN_R': CROSSING_END, 'DN_L': -CROSSING_END - COLUMN_PITCH,
+             'DP_R': CROSSING_END + COLUMN_PITCH}
+    for kind in rows:
+        for piece, x in inner.items():
+            spans[kind][piece] = (-extent, x + TRACK_END) if x < 0 else (x - TRACK_END, extent)
 
     # VERTICAL PLAN
     # the NMOS row stands on the VSS rail, its tracks above that rail; the PMOS row hangs from the
-    # VDD rail, its tracks above the middle block. In the middle block DP and DN lie between
-    # shields for both rows, DP below DN, so that each sees the same neighbours and their two
-    # connectors have one length and cross each other's track once
+    # VDD rail, its tracks above the middle block. In the middle block the pieces of DP and DN lie
+    # between shields for both rows; no NMOS head reaches the block, where they cross. An empty
+    # track on either side of the block keeps the other nets away from the outer crossings
     half_strap = pdk.RULES['via_size'] // 2 + pdk.RULES['via_endcap']
     row_n = RAIL + ROW_GAP
     first_n = RAIL + TRACK_GAP + TRACK // 2
     track_y = {'nmos': {net: first_n + index * TRACK_PITCH for net, index in tracks['nmos'].items()}}
     heads_n = max(row_n + high + half_strap for _, _, _, high in columns['nmos'])
-    block = first_n + (max(tracks['nmos'].values()) + 1) * TRACK_PITCH
-    block = max(block, heads_n + ZONE_GAP + half_strap - 4 * TRACK_PITCH)
+    block = first_n + (max(tracks['nmos'].values()) + 2) * TRACK_PITCH
+    block = max(block, heads_n + ZONE_GAP + half_strap)
     shielded = {name: block + i * TRACK_PITCH for i, name in enumerate(MIDDLE)}
-    track_y['nmos'].update(DP=shielded['DP_NMOS'], DN=shielded['DN_NMOS'])
-    first_p = shielded['SHIELD_VDD'] + TRACK_PITCH
+    first_p = shielded['SHIELD_VDD'] + 2 * TRACK_PITCH
     track_y['pmos'] = {net: first_p + index * TRACK_PITCH for net, index in tracks['pmos'].items()}
-    track_y['pmos'].update(DP=shielded['DP_PMOS'], DN=shielded['DN_PMOS'])
-    zone_n = max(heads_n, shielded['DN_NMOS'] + half_strap)
+    for kind in rows:
+        track_y[kind].update({piece: shielded[f'{where}_{kind.upper()}'] for piece, where in PIECES.items()})
+    zone_n = max(heads_n, shielded['CENTRE_VSS'] + half_strap)
     lowest = min(low for _, _, low, _ in columns['pmos'])
+
+    # the stubs of one edge lie above the tracks of its ports, so that no stub meets a track on
+    # Metal3, and keep PORT_CLEAR from the rails
+    stubs = {}
+    for side, nets in EDGE_PORTS.items():
+        bottom = max([RAIL + PORT_CLEAR + TRACK // 2] + [track_y['nmos'][net] + TRACK_PITCH for net in nets])
+        bottom += -bottom % TRACK_PITCH
+        for k, net in enumerate(nets[::-1]):
+            stubs[net] = bottom + k * PORT_PITCH
+    if stubs['INP'] - stubs['INN'] != PORT_PITCH or tracks['nmos']['INN'] < tracks['nmos']['INP_GATE']:
+        raise RuntimeError('the turns of INP and INN no longer balance their routes')
     rail_p = max(max(track_y['pmos'].values()) + TRACK // 2 + TRACK_GAP,
-                 zone_n + ZONE_GAP + half_strap - lowest + ROW_GAP)
+                 zone_n + ZONE_GAP + half_strap - lowest + ROW_GAP,
+                 max(stubs.values()) + TRACK // 2 + PORT_CLEAR)
     rail_p += -rail_p % pdk.GRID_NM
     row_p = rail_p - ROW_GAP
     line = {'nmos': row_n, 'pmos': row_p}
@@ -568,26 +677,59 @@ def latch(name='latch', tail_width=4.0, tail_length=0.13, tail_fingers=2, input_
         draw.via_array(top, 'Via3', x, y_n)
         draw.via_array(top, 'Via3', x, y_p)
 
+    # CROSSING
+    # in each row DP runs from the near piece of the left half to the far piece of the right half,
+    # and DN from far to near. Each piece ends where its mirror image ends, and the two crossings
+    # of a row take the same lengths of Metal2
+    ends = {'DP': ((-CROSSING_END, 'NEAR'), (CROSSING_END + COLUMN_PITCH, 'FAR')),
+            'DN': ((-CROSSING_END - COLUMN_PITCH, 'FAR'), (CROSSING_END, 'NEAR'))}
+    for kind, levels in CROSSING.items():
+        for net, level in levels.items():
+            level = shielded[level]
+            for x, where in ends[net]:
+                y = shielded[f'{where}_{kind.upper()}']
+                draw.box(top, 'Metal2', x - STRAP // 2, min(y, level) - half_strap, x + STRAP // 2,
+                         max(y, level) + half_strap)
+                draw.via_array(top, 'Via2', x, y)
+            (left, _), (right, _) = ends[net]
+            draw.box(top, 'Metal2', left - STRAP // 2, level - STRAP // 2, right + STRAP // 2, level + STRAP // 2)
+
+    # TURNS
+    for net, x in turns.items():
+        low, high = track_y['nmos'][net + '_GATE'], track_y['nmos'][net]
+        for column, other, _, _ in columns['nmos']:
+            if abs(column - x) < COLUMN_PITCH and track_y['nmos'][other] > low - TRACK_PITCH:
+                raise RuntimeError(f'the turn of {net} meets the column of {other} at {column} nm')
+        draw.box(top, 'Metal2', x - STRAP // 2, low - half_strap, x + STRAP // 2, high + half_strap)
+        draw.via_array(top, 'Via2', x, low)
+        draw.via_array(top, 'Via2', x, high)
+
     # SHIELDS
     # each shield track reaches the rail of its net on Metal2 beyond the outer columns
-    for shield in ('SHIELD_VSS', 'SHIELD_MIDDLE', 'SHIELD_VDD'):
+    for shield in SHIELDS:
         y = shielded[shield]
         draw.box(top, 'Metal3', shield_left - TRACK_END, y - TRACK // 2, shield_right + TRACK_END, y + TRACK // 2)
         for x in (shield_left, shield_right):
             draw.via_array(top, 'Via2', x, y)
     for x in (shield_left, shield_right):
-        draw.box(top, 'Metal2', x - STRAP // 2, RAIL // 2, x + STRAP // 2, shielded['SHIELD_MIDDLE'] + half_strap)
-        draw.box(top, 'Metal2', x - STRAP // 2, shielded['SHIELD_VDD'] - half_strap, x + STRAP // 2,
+        draw.box(top, 'Metal2', x - STRAP // 2, RAIL // 2, x + STRAP // 2, shielded['CENTRE_VSS'] + half_strap)
+        draw.box(top, 'Metal2', x - STRAP // 2, shielded['CENTRE_VDD'] - half_strap, x + STRAP // 2,
                  rail_p + RAIL // 2)
 
     # PORTS
-    for net in PORTS[:6]:
-        low, high = spans['nmos'][net]
-        draw.label(top, 'Metal3', net, pdk.snap((low + high) / 2), track_y['nmos'][net])
+    for side, nets in EDGE_PORTS.items():
+        edge, inward = (cell_left, 1) if side == 'left' else (cell_right, -1)
+        for net in nets:
+            x, y_track, y_stub = jogs[net], track_y['nmos'][net], stubs[net]
+            draw.box(top, 'Metal2', x - STRAP // 2, y_track - half_strap, x + STRAP // 2, y_stub + half_strap)
+            draw.via_array(top, 'Via2', x, y_track)
+            draw.via_array(top, 'Via2', x, y_stub)
+            draw.box(top, 'Metal3', edge, y_stub - TRACK // 2, x + inward * half_strap, y_stub + TRACK // 2)
+            draw.label(top, 'Metal3', net, edge + inward * PORT_CLEAR // 2, y_stub)
 
     # VIEWS
-    order = {device: i for i, device in enumerate(f'M{i}' for i in range(23))}
+    order = {device: i for i, device in enumerate(f'M{i}' for i in range(len(netlist_devices)))}
     netlist_devices.sort(key=lambda device: order[device.name])
     netlist = views.Netlist(name, PORTS, netlist_devices, note)
     placed_groups = [placed for row in rows.values() for placed in row]
-    return views.generated(layout, top, netlist, PORTS[:4], PORTS[4:], placed_groups, schematic_dir)
+    return views.hand_drawn(layout, top, netlist, placed_groups)
