@@ -1,7 +1,5 @@
-latch decisions at +-5 mV and +-1 mV, reset, and the decision times at tt and 27 C
-.lib cornerMOSlv.lib mos_tt
-.include ../../build/spice/latch.spice
-.temp 27
+latch decisions at +-5 mV and +-1 mV, reset, and the decision times
+* run with a corner and a netlist after it: ngspice -b latch_decision.sp tt.sp schematic.sp
 .options method=gear
 
 * STIMULUS

@@ -1,0 +1,2 @@
+* the schematic netlist that make netlists writes
+.include ../../build/spice/latch.spice

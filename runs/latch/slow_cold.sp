@@ -1,0 +1,3 @@
+* slow_cold corner: slow MOS at -40 C
+.lib cornerMOSlv.lib mos_ss
+.temp -40

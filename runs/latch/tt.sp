@@ -1,0 +1,3 @@
+* typical corner
+.lib cornerMOSlv.lib mos_tt
+.temp 27

@@ -1,42 +1,73 @@
-# Latch decisions at tt and 27 C
+# Latch decisions at tt and slow_cold
 
-The decks beside this file clock the latch cell at 200 MHz with a 1.0 V input common mode, VDD at 1.2 V and 5 fF on Q and on QB. The input steps while CLK is low. They were run at commit 74a9b8f with ngspice 45, after `make views netlists` and `signoff run signoff/flash4.toml --only drc,lvs,pex` (which writes the extracted netlist), from this folder with the kit's .spiceinit copied beside the decks:
+The decks beside this file clock the latch cell at 200 MHz with a 1.0 V input common mode, VDD at 1.2 V and 5 fF on Q and on QB. The input steps while CLK is low. Each deck takes a corner file and a netlist file after it on the ngspice command line:
 
-    PDK=ihp-sg13g2 ngspice -b latch_decision.sp
+| file | holds |
+| --- | --- |
+| `tt.sp` | `mos_tt` at 27 C |
+| `slow_cold.sp` | `mos_ss` at -40 C |
+| `schematic.sp` | the netlist of the hand-written schematic, `build/spice/latch.spice` (`make views netlists`) |
+| `extracted.sp` | the extracted netlist with R and C, `build/signoff/flash4/netlists/latch.spice` (`signoff run signoff/flash4.toml --only drc,lvs,pex`) |
+
+The res, cap and hbt settings of the slow_cold corner have nothing to act on here, because the cell holds only MOS devices and the extracted R and C are fixed values. Every figure below was run on the cell of commit a67f53d with ngspice 45, from this folder, with the kit's .spiceinit copied beside the decks and `set num_threads=1` added to it, for example:
+
+    PDK=ihp-sg13g2 ngspice -b latch_decision.sp tt.sp schematic.sp
+
+Mismatch is not included.
 
 ## Function and decision time
 
-`latch_decision.sp` holds RST high for the first nanosecond, then takes one decision at each rising edge of CLK at +5, -5, +1 and -1 mV (INP - INN), so that Q changes at every decision. RST is raised once more while CLK is low and Q is high. The decision time runs from CLK crossing 0.6 V to Q crossing 0.6 V. The extracted column comes from the same deck with its include line pointed at `build/signoff/flash4/netlists/latch.spice` (R and C extraction).
+`latch_decision.sp` holds RST high for the first nanosecond, then takes one decision at each rising edge of CLK at +5, -5, +1 and -1 mV (INP - INN), so that Q changes at every decision. RST is raised once more while CLK is low and Q is high. The decision time runs from CLK crossing 0.6 V to Q crossing 0.6 V.
 
-| case | Q after it, schematic | decision time, schematic | decision time, extracted |
-| --- | --- | --- | --- |
-| RST high, CLK low | 0 V (QB 1.2 V) | | |
-| +5 mV | 1.2 V | 316 ps | 556 ps |
-| -5 mV | 0 V | 403 ps | 781 ps |
-| +1 mV | 1.2 V | 335 ps | 606 ps |
-| -1 mV | 0 V | 423 ps | 882 ps |
-| RST high, CLK low, after Q = 1 | 0 V (QB 1.2 V) | | |
+| case | Q after it | tt, schematic | tt, extracted | slow_cold, schematic | slow_cold, extracted |
+| --- | --- | --- | --- | --- | --- |
+| RST high, CLK low | 0 V (QB 1.2 V) | | | | |
+| +5 mV | 1.2 V | 1186 ps | 1646 ps | 1212 ps | 1694 ps |
+| -5 mV | 0 V | 1229 ps | 1876 ps | 1250 ps | 1959 ps |
+| +1 mV | 1.2 V | 1341 ps | 1851 ps | 1361 ps | 1893 ps |
+| -1 mV | 0 V | 1424 ps | 2160 ps | 1459 ps | 2245 ps |
+| RST high, CLK low, after Q = 1 | 0 V (QB 1.2 V) | | | | |
 
-Q falls one gate later than it rises, because a falling Q waits for QB to rise first.
+Q ends in the state of the second column in all four runs. Q falls one gate later than it rises, because a falling Q waits for QB to rise first. The extracted decisions at -1 mV end 0.34 ns (tt) and 0.25 ns (slow_cold) before CLK falls.
 
 ## Decisions from either state of the SR latch
 
-`latch_threshold.sp` (schematic netlist) and `latch_threshold_extracted.sp` (extracted netlist) precede each test cycle by a cycle at -100 mV before a positive test and at +100 mV before a negative one, so that every test has to move Q.
+`latch_threshold.sp` precedes each test cycle by a cycle at -100 mV before a positive test and at +100 mV before a negative one, so that every test has to move Q. Q is read just before the next rising edge of CLK.
 
-| test | schematic | extracted |
-| --- | --- | --- |
-| +0.05 mV after Q low | 1.2 V | 1.2 V |
-| -0.05 mV after Q high | 0 V | 0 V |
-| +0.2 mV after Q low | 1.2 V | 1.2 V |
-| -0.2 mV after Q high | 0 V | 0 V |
-| +1 mV after Q low | 1.2 V | 1.2 V |
-| -1 mV after Q high | 0 V | 0 V |
+| test | tt, schematic | tt, extracted | slow_cold, schematic | slow_cold, extracted |
+| --- | --- | --- | --- | --- |
+| +0.05 mV after Q low | 1.2 V | 1.2 V | 1.2 V | 1.2 V |
+| -0.05 mV after Q high | 0 V | 1.2 V (wrong) | 0 V | 1.2 V (wrong) |
+| +0.2 mV after Q low | 1.2 V | 1.2 V | 1.2 V | 1.2 V |
+| -0.2 mV after Q high | 0 V | 0 V | 0 V | 0 V |
+| +1 mV after Q low | 1.2 V | 1.2 V | 1.2 V | 1.2 V |
+| -1 mV after Q high | 0 V | 0 V | 0 V | 0 V |
+| +2 mV after Q low | 1.2 V | 1.2 V | 1.2 V | 1.2 V |
+| -2 mV after Q high | 0 V | 0 V | 0 V | 0 V |
 
-Neither netlist shows an offset or a hysteresis of 0.05 mV or more at tt. Mismatch is not included.
+Every netlist decides 0.2 mV and more correctly from either state at both corners. The extracted netlist keeps Q high at -0.05 mV at both corners.
+
+## Threshold
+
+`latch_offset.sp` finds the input at which Q changes by bisection, 11 halvings of +-3 mV, once after a cycle that leaves Q low and once after one that leaves Q high.
+
+| netlist | corner | threshold after Q low | threshold after Q high |
+| --- | --- | --- | --- |
+| schematic | tt | 0.00 mV | 0.00 mV |
+| extracted | tt | -0.081 mV | -0.110 mV |
+| schematic | slow_cold | 0.00 mV | 0.00 mV |
+| extracted | slow_cold | -0.034 mV | -0.075 mV |
+
+The same deck at tt on two copies of the extracted netlist shows where the offset comes from. With every resistor at 1 mOhm the thresholds are -0.083 and -0.107 mV, and with every capacitor at 1e-24 F they are both -0.001 mV:
+
+    awk '/^R/{$4="1m"} {print}' ../../build/signoff/flash4/netlists/latch.spice > no_r.spice
+    awk '/^C/{$4="1e-24"} {print}' ../../build/signoff/flash4/netlists/latch.spice > no_c.spice
+
+The systematic offset of the extracted cell is therefore a capacitance imbalance. The capacitors of the extracted netlist add up to 40.97 fF on DN and 40.90 fF on DP, and most of the difference is to VSS, although the Metal2, Metal3 and Metal4 of the two nets have equal areas. Magic also lumps each net's capacitance on four nodes of its resistor network, and these nodes do not lie at mirrored places on DP and DN, so the resistance of the two nets adds part of the offset.
 
 ## DP and DN at the top of their stacks
 
-`latch_top_stack.spice` is the same netlist with DP and DN at the top of their NAND stacks (next to Q and QB), as the latch was first specified. `latch_threshold_top_stack.sp` runs it in the same way.
+This study ran on the previous cell (commit 74a9b8f), in which DP and DN drove the SR latch without inverters. It is the reason why SPB and SNB now drive the device at the foot of their NAND stacks. `latch_top_stack.spice` is that netlist with DP and DN at the top of their NAND stacks (next to Q and QB), as the latch was first specified, and `latch_threshold_top_stack.sp` runs it with its own corner and netlist lines.
 
 | test | Q after it |
 | --- | --- |
@@ -45,4 +76,4 @@ Neither netlist shows an offset or a hysteresis of 0.05 mV or more at tt. Mismat
 | +15, +20 mV after Q low | 1.2 V |
 | -15, -20 mV after Q high | 0 V |
 
-With Q low, the channel under DP reaches VSS through the QB device, which is on. Under DN it floats near VDD, because the Q device below it is off. DP then carries more load than DN, and the latch keeps its last decision for inputs up to 10 mV. At the foot of the stack both channels reach VSS in either state, so the cell draws DP and DN there.
+With Q low, the channel under DP reached VSS through the QB device, which is on. Under DN it floated near VDD, because the Q device below it is off. DP then carried more load than DN, and the latch kept its last decision for inputs up to 10 mV. At the foot of the stack both channels reach VSS in either state.
