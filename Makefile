@@ -6,12 +6,14 @@ export PDK = ihp-sg13g2
 BUILD := build
 PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2 nmos_mirror nmos_mirror_vbn rppd_array rppd_array_series
 CELLS := latch
-SCHEMATICS := npn_pair nmos_mirror rppd_array latch
-BENCHES := tb_pair tb_mirror tb_segments
+BLOCKS := comparator
+SCHEMATICS := npn_pair nmos_mirror rppd_array latch comparator
+BENCHES := tb_pair tb_mirror tb_segments tb_offset
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
-CELL_GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+ARRAY_GDS := $(GDS) $(BLOCKS:%=$(BUILD)/gds/%.gds)
+ALL_GDS := $(ARRAY_GDS) $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/spice/%.spice)
 SOURCES := $(wildcard hakmatchcells/*.py hakmatchcells/*/*.py)
 
@@ -28,7 +30,7 @@ $(BUILD)/installed: pyproject.toml
 	@mkdir -p $(BUILD) && touch $@
 
 # VIEWS
-views: $(GDS) $(CELL_GDS)
+views: $(ALL_GDS)
 
 $(BUILD)/gds/%.gds $(BUILD)/spice/%.gen.spice: $(SOURCES)
 	$(PYTHON) -m hakmatchcells.build $* --out $(BUILD)
@@ -38,22 +40,26 @@ $(BUILD)/gds/%.gds $(BUILD)/spice/%.gen.spice: $(SOURCES)
 # check keeps equal to what the generator writes; other sizes against the generator's netlist
 netlists: $(NETLISTS)
 
-$(SCHEMATICS:%=$(BUILD)/spice/%.spice): $(BUILD)/spice/%.spice: xschem/%.sch xschem/%.sym
+$(SCHEMATICS:%=$(BUILD)/spice/%.spice): $(BUILD)/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
 	cd xschem && $(XSCHEM) --tcl 'set top_is_subckt 1' -o $(abspath $(BUILD)/spice) $*.sch
-	@test -s $@
+	@test -s $@ && ! grep -q 'IS MISSING' $@ || { echo "$@: empty, or a symbol is missing"; rm -f $@; exit 1; }
 
 $(BUILD)/spice/tb_%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o $(abspath $(BUILD)/spice) tb_$*.sch
-	@test -s $@
+	@test -s $@ && ! grep -q 'IS MISSING' $@ || { echo "$@: empty, or a symbol is missing"; rm -f $@; exit 1; }
 
 # OWN CHECKS
-# rules measures LU.b and the wide-metal spacings on each whole layout, the others judge each matched array
+# rules measures LU.b and the wide-metal spacings on each whole layout, the others judge each matched
+# array, also those inside a block; a CMOS cell holds none
 check: check-centroid check-dummies check-ring check-rules
 
-check-centroid check-dummies check-ring check-rules: check-%: $(GDS)
-	$(PYTHON) -m hakmatchcells.checks $* $(GDS)
+check-centroid check-dummies check-ring: check-%: $(ARRAY_GDS)
+	$(PYTHON) -m hakmatchcells.checks $* $(ARRAY_GDS)
+
+check-rules: $(ALL_GDS)
+	$(PYTHON) -m hakmatchcells.checks rules $(ALL_GDS)
 
 test:
 	$(PYTHON) -m pytest -q tests

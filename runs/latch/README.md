@@ -9,7 +9,7 @@ The decks beside this file clock the latch cell at 200 MHz with a 1.0 V input co
 | `schematic.sp` | the netlist of the hand-written schematic, `build/spice/latch.spice` (`make views netlists`) |
 | `extracted.sp` | the extracted netlist with R and C, `build/signoff/flash4/netlists/latch.spice` (`signoff run signoff/flash4.toml --only drc,lvs,pex`) |
 
-The res, cap and hbt settings of the slow_cold corner have nothing to act on here, because the cell holds only MOS devices and the extracted R and C are fixed values. Every figure below was run on the cell of commit a67f53d with ngspice 45, from this folder, with the kit's .spiceinit copied beside the decks and `set num_threads=1` added to it, for example:
+The res, cap and hbt settings of the slow_cold corner have nothing to act on here, because the cell holds only MOS devices and the extracted R and C are fixed values. Every figure below was run on the cell of commit 19a0432 (tail 2/0.25 um, shielded input feeds) with ngspice 45, from this folder, with the kit's .spiceinit copied beside the decks and `set num_threads=1` added to it, for example:
 
     PDK=ihp-sg13g2 ngspice -b latch_decision.sp tt.sp schematic.sp
 
@@ -22,13 +22,13 @@ Mismatch is not included.
 | case | Q after it | tt, schematic | tt, extracted | slow_cold, schematic | slow_cold, extracted |
 | --- | --- | --- | --- | --- | --- |
 | RST high, CLK low | 0 V (QB 1.2 V) | | | | |
-| +5 mV | 1.2 V | 1186 ps | 1646 ps | 1212 ps | 1694 ps |
-| -5 mV | 0 V | 1229 ps | 1876 ps | 1250 ps | 1959 ps |
-| +1 mV | 1.2 V | 1341 ps | 1851 ps | 1361 ps | 1893 ps |
-| -1 mV | 0 V | 1424 ps | 2160 ps | 1459 ps | 2245 ps |
+| +5 mV | 1.2 V | 685 ps | 1024 ps | 775 ps | 1110 ps |
+| -5 mV | 0 V | 755 ps | 1304 ps | 852 ps | 1432 ps |
+| +1 mV | 1.2 V | 724 ps | 1126 ps | 889 ps | 1266 ps |
+| -1 mV | 0 V | 1045 ps | 1511 ps | 987 ps | 1690 ps |
 | RST high, CLK low, after Q = 1 | 0 V (QB 1.2 V) | | | | |
 
-Q ends in the state of the second column in all four runs. Q falls one gate later than it rises, because a falling Q waits for QB to rise first. The extracted decisions at -1 mV end 0.34 ns (tt) and 0.25 ns (slow_cold) before CLK falls.
+Q ends in the state of the second column in all four runs. Q falls one gate later than it rises, because a falling Q waits for QB to rise first. The extracted decisions at -1 mV end 0.94 ns (tt) and 0.76 ns (slow_cold) before CLK falls.
 
 ## Decisions from either state of the SR latch
 
@@ -39,13 +39,13 @@ Q ends in the state of the second column in all four runs. Q falls one gate late
 | +0.05 mV after Q low | 1.2 V | 1.2 V | 1.2 V | 1.2 V |
 | -0.05 mV after Q high | 0 V | 1.2 V (wrong) | 0 V | 1.2 V (wrong) |
 | +0.2 mV after Q low | 1.2 V | 1.2 V | 1.2 V | 1.2 V |
-| -0.2 mV after Q high | 0 V | 0 V | 0 V | 0 V |
+| -0.2 mV after Q high | 0 V | 1.2 V (wrong) | 0 V | 1.2 V (wrong) |
 | +1 mV after Q low | 1.2 V | 1.2 V | 1.2 V | 1.2 V |
 | -1 mV after Q high | 0 V | 0 V | 0 V | 0 V |
 | +2 mV after Q low | 1.2 V | 1.2 V | 1.2 V | 1.2 V |
 | -2 mV after Q high | 0 V | 0 V | 0 V | 0 V |
 
-Every netlist decides 0.2 mV and more correctly from either state at both corners. The extracted netlist keeps Q high at -0.05 mV at both corners.
+The schematic decides every test correctly from either state at both corners. The extracted netlist decides 1 mV and more correctly, and keeps Q high at -0.05 and -0.2 mV at both corners, because its threshold lies near -0.5 mV (below).
 
 ## Threshold
 
@@ -54,16 +54,18 @@ Every netlist decides 0.2 mV and more correctly from either state at both corner
 | netlist | corner | threshold after Q low | threshold after Q high |
 | --- | --- | --- | --- |
 | schematic | tt | 0.00 mV | 0.00 mV |
-| extracted | tt | -0.081 mV | -0.110 mV |
+| extracted | tt | -0.523 mV | -0.558 mV |
 | schematic | slow_cold | 0.00 mV | 0.00 mV |
-| extracted | slow_cold | -0.034 mV | -0.075 mV |
+| extracted | slow_cold | -0.292 mV | -0.344 mV |
 
-The same deck at tt on two copies of the extracted netlist shows where the offset comes from. With every resistor at 1 mOhm the thresholds are -0.083 and -0.107 mV, and with every capacitor at 1e-24 F they are both -0.001 mV:
+The tail sets a trade between speed and this systematic offset. A copy of this cell with the tail of 1/0.5 um that the cell had at commit a67f53d (generator default and schematic changed, built and extracted from the copy) gives -0.139 and -0.174 mV at tt after extraction, and the cell of commit a67f53d took 1.65 to 2.16 ns to decide at tt after extraction, which left 0.34 ns before CLK falls at -1 mV. In the comparator the latch sees the preamplifier's gain of 2 to 3.7 in front of it, so the faster tail costs about 0.2 mV of systematic offset at the comparator's input, which is the same for every comparator of the converter and so moves no code width (the comparator_offset_systematic row of signoff/flash4.toml holds it within 0.5 mV).
+
+The study below ran on the cell of commit a67f53d, whose INP and INN feeds were not yet shielded, and its tail of 1/0.5 um. There, the same deck at tt on two copies of the extracted netlist shows where the offset comes from. With every resistor at 1 mOhm the thresholds were -0.083 and -0.107 mV, and with every capacitor at 1e-24 F they were both -0.001 mV:
 
     awk '/^R/{$4="1m"} {print}' ../../build/signoff/flash4/netlists/latch.spice > no_r.spice
     awk '/^C/{$4="1e-24"} {print}' ../../build/signoff/flash4/netlists/latch.spice > no_c.spice
 
-The systematic offset of the extracted cell is therefore a capacitance imbalance. The capacitors of the extracted netlist add up to 40.97 fF on DN and 40.90 fF on DP, and most of the difference is to VSS, although the Metal2, Metal3 and Metal4 of the two nets have equal areas. Magic also lumps each net's capacitance on four nodes of its resistor network, and these nodes do not lie at mirrored places on DP and DN, so the resistance of the two nets adds part of the offset.
+The systematic offset of the extracted cell was therefore a capacitance imbalance. The capacitors of that extracted netlist added up to 40.97 fF on DN and 40.90 fF on DP, and most of the difference is to VSS, although the Metal2, Metal3 and Metal4 of the two nets have equal areas. Magic also lumps each net's capacitance on four nodes of its resistor network, and these nodes do not lie at mirrored places on DP and DN, so the resistance of the two nets adds part of the offset.
 
 ## DP and DN at the top of their stacks
 
