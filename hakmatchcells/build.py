@@ -3,6 +3,7 @@ import argparse
 import os
 import sys
 
+from .blocks import comparator
 from .cells import latch
 from .primitives import mirror, pair, segments
 
@@ -17,6 +18,10 @@ REFERENCE = {
     'rppd_array': (segments.rppd_array, dict(mode='separate', units=2, pattern='ABBA')),
     'rppd_array_series': (segments.rppd_array, dict(mode='series', segments=8)),
     'latch': (latch.latch, {}),
+
+    # 12 units per side, and loads of about 3.7 kOhm, short enough that 80 uA steered into one load
+    # leaves at most 0.3 V of collector-base forward bias at slow_cold
+    'comparator': (comparator.comparator, dict(units=12, rows=4, load_length=21.0)),
 }
 HAND_DRAWN = {'latch'}   # schematic and symbol hand-written in xschem/, so the build writes neither
 
