@@ -1,0 +1,133 @@
+import math
+import os
+
+import pytest
+
+from hakmatchcells.analysis import offset
+
+KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2')
+
+
+def netlist(tmp_path, units=12, latch=('PAP', 'PAN'), widths=('2u', '2u'), fingers=16):
+    lines = ['.subckt comparator VINP VINN VREFP VREFN VBN CLK RST Q QB PAP PAN VDD VSS']
+    for base in ('VINP', 'VREFP', 'VINN', 'VREFN'):
+        lines += [f'X{base}{i} C {base} E VSS npn13g2 nx=1' for i in range(units)]
+    for gate, width in zip(latch, widths):
+        lines += [f'X{gate}{i} D {gate} T VSS sg13_lv_nmos ad=0.1p w={width} l=0.25u' for i in range(fingers)]
+    lines.append('.ends comparator')
+    path = tmp_path / 'comparator.spice'
+    path.write_text('\n'.join(lines) + '\n')
+    return str(path)
+
+
+def runs(tmp_path, sigma=(1.5, 2.0), gain=2.0, samples=40, drop=None):
+    """Sample logs whose preamp and total offsets have exactly the given sigmas at every corner, or
+    at each corner its own where sigma maps corners to pairs."""
+    folder = tmp_path / 'spec' / 'offset'
+    for corner in offset.CORNERS:
+        preamp, total = sigma[corner] if isinstance(sigma, dict) else sigma
+        for i in range(samples):
+            sign = 1 if i % 2 else -1
+            scale = math.sqrt((samples - 1) / samples)
+            run = folder / f'{corner}_sample_{i + 1}'
+            run.mkdir(parents=True)
+            text = {'offset_mv': sign * total * scale, 'preamp_mv': sign * preamp * scale, 'gain': gain}
+            (run / 'run.log').write_text(''.join(f'{name} = {value}\n' for name, value in text.items()
+                                                 if name != drop))
+    return str(tmp_path / 'spec')
+
+
+def hand(corner, units=12, area=8.0, gain=2.0):
+    vt = 8.617333262e-5 * (offset.CORNERS[corner] + 273.15) * 1e3
+    hbt = 2 * vt * 0.1 / math.sqrt(units)
+    return hbt, math.hypot(hbt, math.sqrt(2) * 3.9 / math.sqrt(area) / gain)
+
+
+def test_kit_coefficient_is_read_from_the_library():
+    assert offset.vt_coefficient(KIT) == pytest.approx(3.9)
+
+
+def test_missing_and_garbled_library(tmp_path):
+    with pytest.raises(offset.OffsetError, match='no such mismatch library'):
+        offset.vt_coefficient(str(tmp_path))
+    library = tmp_path.joinpath(*offset.MISMATCH_LIBRARY)
+    library.parent.mkdir(parents=True)
+    library.write_text('.param sg13g2_lv_nmos_delvto_mm = x\n')
+    with pytest.raises(offset.OffsetError, match='not a number'):
+        offset.vt_coefficient(str(tmp_path))
+    library.write_text('* nothing\n')
+    with pytest.raises(offset.OffsetError, match='0 definitions'):
+        offset.vt_coefficient(str(tmp_path))
+
+
+def test_units_and_latch_area_from_the_netlist(tmp_path):
+    assert offset.devices(netlist(tmp_path)) == (12, pytest.approx(8.0))
+
+
+def test_pieces_of_an_extracted_net_count_as_the_net(tmp_path):
+    path = netlist(tmp_path, latch=('PAP__label10xt25', 'PAN__label11xt25'))
+    assert offset.devices(path) == (12, pytest.approx(8.0))
+    path = netlist(tmp_path, latch=('PAP__label10xt25', 'PAN_OTHER'))
+    with pytest.raises(offset.OffsetError, match='missing or unequal'):
+        offset.devices(path)
+
+
+@pytest.mark.parametrize('changes, message', [
+    (dict(latch=('PAP', 'PAX')), 'missing or unequal'),
+    (dict(widths=('2u', '2.1u')), 'missing or unequal'),
+    (dict(widths=('2.1u', '2u')), 'missing or unequal'),
+    (dict(units=0), 'no units'),
+    (dict(widths=('2x', '2x')), 'not a size'),
+])
+def test_bad_netlists(tmp_path, changes, message):
+    with pytest.raises(offset.OffsetError, match=message):
+        offset.devices(netlist(tmp_path, **changes))
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(offset.OffsetError, match='no such netlist'):
+        offset.devices(str(tmp_path / 'none.spice'))
+
+
+def test_hand_figures_at_typical(tmp_path):
+    _, _, _, corners = offset.compare(runs(tmp_path), netlist(tmp_path), KIT)
+    typ = corners[0]
+    vt = 8.617333262e-5 * 300.15 * 1e3
+    assert typ.hbt_mv == pytest.approx(2 * vt * 0.1 / math.sqrt(12))       # 1.49 mV
+    assert typ.latch_mv == pytest.approx(math.sqrt(2) * 3.9 / math.sqrt(8) / 2)
+    assert typ.preamp_mv == pytest.approx(1.5) and typ.total_mv == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize('which, factor, status', [
+    (0, 0.69, 1), (0, 0.71, 0), (0, 1.39, 0), (0, 1.41, 1),
+    (1, 0.69, 1), (1, 0.71, 0), (1, 1.39, 0), (1, 1.41, 1),
+])
+@pytest.mark.parametrize('corner', list(offset.CORNERS))
+def test_ratio_limits(tmp_path, which, factor, status, corner):
+    sigma = {name: hand(name) for name in offset.CORNERS}
+    figures = list(sigma[corner])
+    figures[which] *= factor
+    sigma[corner] = tuple(figures)
+    assert offset.main([runs(tmp_path, sigma=sigma), netlist(tmp_path), '--kit', KIT]) == status
+
+
+def test_missing_figure_is_an_error(tmp_path, capsys):
+    assert offset.main([runs(tmp_path, drop='gain'), netlist(tmp_path), '--kit', KIT]) == 2
+    assert 'no gain' in capsys.readouterr().out
+
+
+def test_garbled_figure_is_an_error(tmp_path, capsys):
+    spec = runs(tmp_path)
+    log = tmp_path / 'spec' / 'offset' / 'typ_sample_3' / 'run.log'
+    log.write_text(log.read_text().replace('gain = 2.0', 'gain = nan?'))
+    assert offset.main([spec, netlist(tmp_path), '--kit', KIT]) == 2
+    assert 'not a number' in capsys.readouterr().out
+
+
+def test_too_few_samples_is_an_error(tmp_path, capsys):
+    assert offset.main([runs(tmp_path, samples=1), netlist(tmp_path), '--kit', KIT]) == 2
+    assert 'a sigma needs two or more' in capsys.readouterr().out
+
+
+def test_missing_runs_is_an_error(tmp_path, capsys):
+    assert offset.main([str(tmp_path), netlist(tmp_path), '--kit', KIT]) == 2
