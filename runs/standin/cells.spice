@@ -108,7 +108,7 @@ C1 MID VSS {wire}
 .ends load_revised
 
 .subckt latch_revised INP INN CLK RST Q QB VDD VSS wire=0
-XM0 TAIL CLK VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2
+XM0 TAIL CLK VSS VSS sg13_lv_nmos w=2u l=0.25u ng=2
 XM1 XP INP TAIL VSS sg13_lv_nmos w=32u l=0.25u ng=16
 XM2 XN INN TAIL VSS sg13_lv_nmos w=32u l=0.25u ng=16
 XM3 DP DN XP VSS sg13_lv_nmos w=8u l=0.5u
