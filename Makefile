@@ -17,7 +17,7 @@ ALL_GDS := $(ARRAY_GDS) $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/spice/%.spice)
 SOURCES := $(wildcard hakmatchcells/*.py hakmatchcells/*/*.py)
 
-.PHONY: all install views netlists check check-centroid check-dummies check-ring check-rules test signoff ci clean
+.PHONY: all install views netlists check check-centroid check-dummies check-ring check-rules check-offset test signoff ci clean
 
 all: install views netlists
 
@@ -68,7 +68,11 @@ signoff: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/flash4.toml
 
-ci: all check test signoff
+# the offset bench's Monte Carlo samples of the last signoff run against the hand figures
+check-offset:
+	$(PYTHON) -m hakmatchcells.analysis.offset $(BUILD)/signoff/flash4/spec $(BUILD)/signoff/flash4/netlists/comparator.spice
+
+ci: all check test signoff check-offset
 
 clean:
 	rm -rf $(BUILD)

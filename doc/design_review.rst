@@ -25,10 +25,11 @@ that holds it is named instead.
        hold only outputs and dummies. The offset bench biases its comparator the same way.
      - The offset bench biasing, and a top-level test that every tail carries 40 uA within 10% at
        every corner.
-     - partly covered: the outputs-only mirror ``nmos_mirror_vbn`` (gate line out as VBN, no
-       reference unit) is built and signed off in DRC and LVS in ``signoff/primitives.toml``; the
-       offset bench biasing and the tail-current test are pending as ``flash4:spec:offset_sigma``
-       and ``hakmatchcells:row:tail_current``
+     - covered for the comparator: the offset bench (``xschem/tb_offset.sch``) feeds IBIAS into a
+       reference of two diode-connected units and biases the comparator's outputs-only tails
+       through the VBN line, as a slice will be, and the own row ``comparator_tail_current``
+       holds both tails together within 80 uA +-10% at every corner. The top-level test of every
+       tail waits for the converter top as ``hakmatchcells:row:tail_current``
    * - R2
      - The DNL faults break LVS, so signoff maps no inner net, and a linearity bench that probes
        preamplifier outputs by schematic name crashes. A crash is no catch.
@@ -57,7 +58,11 @@ that holds it is named instead.
        are n = 16, then averaging.
      - The offset bench's total sigma against the loop's preamplifier sigma plus latch term, at
        every corner.
-     - pending: ``flash4:spec:offset_sigma``, ``flash4:spec:dnl``
+     - partly covered: the latch's input devices are 32 by 0.25 um (8 um2, checked by its
+       generator), and ``python3 -m hakmatchcells.analysis.offset`` compares the offset bench's
+       total sigma with the preamplifier sigma plus the latch term at every corner
+       (``runs/offset.md``). The loop's latch term waits for the ladder and the linearity loop as
+       ``flash4:spec:dnl``
    * - R5
      - Without a reset the first words are whatever the operating point left, and one such word of
        0 or 15 in a 64-point record drops SNDR from 26.09 to 15.0 dB.
@@ -75,8 +80,11 @@ that holds it is named instead.
        per bench, at most 6 bisection steps, a coarse DC sweep, RST high in DC benches, and the
        clock-period cost measured early to set the device count.
      - ``runs/budget.md`` with measured core-seconds per step; CI on 2 cores within 60 minutes.
-     - partly covered: ``runs/budget.md`` holds the measured primitives steps; the stand-in cost
-       is pending as ``hakmatchcells:study:simulation_cost``
+     - partly covered: ``runs/simulation_cost.md`` measures a clock period, a DC sweep and an
+       operating point of a 15-slice stand-in at every corner with KLU, and ``runs/budget.md``
+       rebuilds the CI budget from them and from the offset bench's measured cost. The offset
+       bench searches in 6 steps of one clock. The budget closes only with the cuts that it
+       proposes, so it stays open as ``hakmatchcells:row:ci_budget``
    * - R7
      - With only stretch rows, signoff fails the primitives configuration because no binding row
        is measured.
@@ -101,7 +109,9 @@ that holds it is named instead.
      - The full-steer drop is sized for 0.3 V or less at slow_cold, or the swing is clamped. The
        bench reports Vbc and the base-current rise.
      - The offset bench prints vbc_max_v at every corner.
-     - pending: ``flash4:spec:offset_sigma``
+     - covered: each load is two rppd units of 3 by 21 um (3.7 kOhm typical), and the own row
+       ``comparator_vbc`` holds vbc_max_v at 0.3 V or less at every corner, with the input at
+       either end of the full scale
    * - R10
      - 840 HBTs of about 48 um2 take 0.040 mm2 before rings, latches, encoder and ladder, so the
        0.05 mm2 area row will be missed.

@@ -10,7 +10,10 @@ hakmatchcells is a Python library of matched layout primitives for the IHP SG13G
 | NMOS tail mirror generator (`hakmatchcells.primitives.mirror`) | built; reference instance `nmos_mirror` (a reference of 2 units and two outputs of 4, sg13_lv_nmos of W/L = 4/2 um with 2 fingers) and the outputs-only `nmos_mirror_vbn`, which brings the gate line out as VBN |
 | rppd segment array generator (`hakmatchcells.primitives.segments`) | built; reference instance `rppd_array` (separate mode, two loads of two units in ABBA order) and the series-mode `rppd_array_series` (8 segments, taps T00 to T08) |
 | own checks: centroid, dummies, ring, rules (`hakmatchcells.checks`) | built, with tests; the first three judge matched arrays at any depth of the hierarchy, and rules measures LU.b and the wide-metal spacings on the whole layout |
-| comparator, ladder, encoder, converter top | not built yet |
+| latch cell (`hakmatchcells.cells.latch`) | built; a StrongARM latch with an NMOS input pair of 8 um2 per device, two inverters on each output and a NAND SR latch that RST clears, drawn from sg13_lv_nmos and sg13_lv_pmos PCells, signed off in DRC, LVS and extraction in `signoff/flash4.toml`; its schematic is hand-written |
+| comparator slice (`hakmatchcells.blocks.comparator`) | built; the quad npn13G2 preamplifier (12 units per side in 4 rows), two rppd loads, two outputs-only NMOS tails on the VBN line and the latch, laid out whole as cell `comparator` and signed off in DRC, LVS and extraction; its schematic is hand-written |
+| offset bench (`xschem/tb_offset.sch`) and its analysis (`hakmatchcells.analysis.offset`) | built; the bench searches the threshold of comparator 1 in 6 clocks and prints the offset, the collector-base bias and the tail current; the analysis compares the measured sigma with the hand figures (`runs/offset.md`) |
+| ladder, our CMOS gates and flip-flop, encoder, converter top | not built yet |
 
 Everything that is not built or not met yet is listed in `signoff/pending`, one row each, with its reason.
 
@@ -23,13 +26,13 @@ make        # set up and build: installs the package and what it and its tests i
 make ci     # the tests: the own checks, pytest and signoff on both configurations
 ```
 
-`make` installs the package in place (`pip install -e ".[test]"`, redone when `pyproject.toml` changes), builds the layouts into `build/gds/`, the generated schematics and symbols into `build/xschem/`, and the netlists of the schematics and testbenches into `build/spice/`. `make ci` runs the same build, `make check` (the own centroid, dummies, ring and rules checks on every built layout), `make test` (pytest) and `signoff run` on `signoff/primitives.toml` and `signoff/flash4.toml`. CI runs both commands through `.ci/run`, which also installs the system packages that are missing.
+`make` installs the package in place (`pip install -e ".[test]"`, redone when `pyproject.toml` changes), builds the layouts into `build/gds/`, the generated schematics and symbols into `build/xschem/`, and the netlists of the schematics and testbenches into `build/spice/`. `make ci` runs the same build, `make check` (the own centroid, dummies, ring and rules checks on every built layout), `make test` (pytest), `signoff run` on `signoff/primitives.toml` and `signoff/flash4.toml`, and `make check-offset`, which compares the offset bench's Monte Carlo samples of that run with the hand figures (runs/offset.md). CI runs both commands through `.ci/run`, which also installs the system packages that are missing.
 
 `python -m hakmatchcells.build NAME --out build` builds one reference instance, and `python -m hakmatchcells.checks centroid|dummies|ring|rules LAYOUT.gds` runs one own check.
 
 ## Own checks
 
-The centroid, dummies and ring checks find the matched arrays of a layout at any depth. A matched array is a cell that places kit devices itself (npn13G2, nmos or rppd). Every array is judged on its own cell, with the nets that its own labels give, and once for each place where it sits, named by its instance path from the top cell (`CELL@X,Y`, the placement in um). The worst array decides the layout's verdict: an ERROR over a FAIL over a PASS, then the larger offset or the more misses.
+The centroid, dummies and ring checks find the matched arrays of a layout at any depth. A matched array is a cell that places kit devices itself (npn13G2, nmos or rppd) and no pmos, so a CMOS cell such as the latch is not one; it goes only to the rules check. Every array is judged on its own cell, with the nets that its own labels give, and once for each place where it sits, named by its instance path from the top cell (`CELL@X,Y`, the placement in um). The worst array decides the layout's verdict: an ERROR over a FAIL over a PASS, then the larger offset or the more misses.
 
 | check | passes when |
 | --- | --- |
@@ -56,8 +59,8 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is s
 
 | folder | holds |
 | --- | --- |
-| `hakmatchcells/` | the package: `pdk.py` (PCell loading, layers, grid), `draw.py` (boxes, vias, the ring routine), `views.py` (netlist, schematic and symbol writers), `primitives/`, `checks/`, `build.py` |
-| `xschem/` | schematics, symbols and testbenches; the schematics and symbols of the reference instances (`npn_pair`, `nmos_mirror`, `rppd_array`) are generated by `make views` and say so |
+| `hakmatchcells/` | the package: `pdk.py` (PCell loading, layers, grid), `draw.py` (boxes, vias, the ring routine), `views.py` (netlist, schematic and symbol writers), `primitives/` (pair, mirror, segment array), `cells/` (our CMOS cells), `blocks/` (the comparator slice), `checks/`, `analysis/` (reading of bench runs), `build.py` |
+| `xschem/` | schematics, symbols and testbenches; the schematics and symbols of the reference instances (`npn_pair`, `nmos_mirror`, `rppd_array`) and of the comparator's parts (`comparator_pair`, `comparator_loads`, `comparator_tails`) are generated by `make views` and say so; those of the latch and the comparator are hand-written |
 | `signoff/` | a configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` for the layouts that the tests build, `tests/faults/` for the deliberate-bug patches |
 | `doc/` | `design_review.rst`, the project's table of review findings |
