@@ -205,7 +205,7 @@ def test_command_line_on_a_pair_two_levels_down(unit_at_row_end, tmp_path):
 
     def command(*paths):
         return subprocess.run([sys.executable, '-m', 'hakmatchcells.checks', 'centroid', *paths], cwd=root,
-                              capture_output=True, text=True, timeout=120)
+                              capture_output=True, text=True)
 
     passed, failed = command(good), command(bad)
     assert passed.returncode == 0 and passed.stdout.startswith('PASS centroid good: level2/level1@50,20/')

@@ -1,13 +1,13 @@
 import os
-import subprocess
 
 import klayout.db as db
 import pytest
 
+import netlisting
+
 from hakmatchcells import build, pdk
 from hakmatchcells.cells import latch
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4']
 
 
@@ -197,18 +197,9 @@ def test_the_build_writes_no_views_of_the_latch(tmp_path):
 
 
 def test_xschem_netlists_the_schematic_cleanly_and_equal_to_the_generator(reference, tmp_path):
-    home = tmp_path / 'home'
-    (home / '.xschem').mkdir(parents=True)
-    env = dict(os.environ, HOME=str(home), PDK='ihp-sg13g2')
-    log = tmp_path / 'xschem.log'
-    subprocess.run(['xschem', '-n', '-s', '-q', '-x', '-l', str(log), '--rcfile', 'xschemrc',
-                    '--tcl', 'set undo_type memory', '--tcl', 'set top_is_subckt 1', '-o', str(tmp_path),
-                    'latch.sch'], cwd=os.path.join(ROOT, 'xschem'), env=env, check=True, capture_output=True,
-                   timeout=120)
-    complaints = [line for line in log.read_text().splitlines()
-                  if line.startswith(('Error', 'Warning')) or 'not found' in line]
+    netlisted, log = netlisting.xschem('latch', tmp_path, subcircuit=True)
+    complaints = [line for line in log.splitlines() if line.startswith(('Error', 'Warning')) or 'not found' in line]
     assert complaints == []
-    netlisted = (tmp_path / 'latch.spice').read_text()
     assert '.subckt latch INP INN CLK RST Q QB VDD VSS' in netlisted
     assert 'IS MISSING' not in netlisted
     generated = latch.latch(**build.REFERENCE['latch'][1]).netlist

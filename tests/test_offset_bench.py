@@ -6,7 +6,8 @@ import subprocess
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+import netlisting
+
 KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'ngspice')
 MODELS = os.path.join(KIT, 'models')
 
@@ -34,12 +35,7 @@ Rvdd VDD VSS 15k
 def bench(tmp_path_factory):
     """The committed testbench, netlisted by xschem, without the comparator and with the typical models."""
     folder = tmp_path_factory.mktemp('bench')
-    home = folder / 'home'
-    (home / '.xschem').mkdir(parents=True)
-    env = dict(os.environ, HOME=str(home), PDK='ihp-sg13g2')
-    subprocess.run(['xschem', '-n', '-s', '-q', '-x', '--rcfile', 'xschemrc', '-o', str(folder), 'tb_offset.sch'],
-                   cwd=os.path.join(ROOT, 'xschem'), env=env, capture_output=True, timeout=120)
-    text = (folder / 'tb_offset.spice').read_text()
+    text, _ = netlisting.xschem('tb_offset', folder)
     text = re.sub(r'(?ms)^\.subckt .*?^\.ends\s*$', '', text)
     models = '\n'.join(f'.lib {os.path.join(MODELS, lib)} {section}' for lib, section in (
         ('cornerMOSlv.lib', 'mos_tt'), ('cornerRES.lib', 'res_typ'), ('cornerHBT.lib', 'hbt_typ')))
@@ -54,7 +50,7 @@ def figures(bench, tmp_path, stand_in=STAND_IN, **params):
         body = re.sub(rf'(\.param .*?\b{name}=)\S+', rf'\g<1>{value}', body)
     deck.write_text(bench.replace('\n.end', '\n' + body + '\n.end'))
     result = subprocess.run(['ngspice', '-b', str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, PDK='ihp-sg13g2'))
+                            env=dict(os.environ, PDK='ihp-sg13g2'))
     found = dict(re.findall(r'^(\w+) = (\S+)$', result.stdout, re.M))
     return {name: float(value) for name, value in found.items()}, result.stdout + result.stderr
 

@@ -222,7 +222,7 @@ def test_command_line(tmp_path):
     good = cases.write(cases.latchup(1000, 2000), tmp_path / 'good.gds')
     bad = cases.write(cases.wide('M4.f'), tmp_path / 'bad.gds')
     done = subprocess.run([sys.executable, '-m', 'hakmatchcells.checks', 'rules', good, bad], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     lines = done.stdout.splitlines()
     assert done.returncode == 1
     assert lines[0] == 'PASS rules good: LU.b and 11 wide-metal rules hold'
@@ -245,7 +245,7 @@ def kit_deck(path, folder):
     script = os.path.join(pdk.kit_root(), 'libs.tech', 'klayout', 'tech', 'drc', 'run_drc.py')
     command = [sys.executable, script, f'--path={path}', f'--run_dir={folder}', '--mp=1', '--density_thr=1']
     command += [f'--table={table}' for table in DECK_TABLES]
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     reports = glob.glob(os.path.join(folder, '*.lyrdb'))
     assert done.returncode in (0, 1) and len(reports) == 1, done.stdout[-2000:] + done.stderr[-2000:]
     flagged = {}

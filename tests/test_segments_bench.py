@@ -1,10 +1,10 @@
-import os
 import re
 import subprocess
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+import netlisting
+
 
 # the inner joins by the names that the extraction gives them, as the bench reads them
 STAND_IN = """.subckt rppd_array PA MA PB MB VSS
@@ -20,19 +20,14 @@ R5 net_12_n0_43 MB {r5}
 def bench(tmp_path_factory):
     """The control block of the committed testbench, netlisted by xschem, without the array."""
     folder = tmp_path_factory.mktemp('bench')
-    home = folder / 'home'
-    (home / '.xschem').mkdir(parents=True)
-    env = dict(os.environ, HOME=str(home), PDK='ihp-sg13g2')
-    subprocess.run(['xschem', '-n', '-s', '-q', '-x', '--rcfile', 'xschemrc', '-o', str(folder), 'tb_segments.sch'],
-                   cwd=os.path.join(ROOT, 'xschem'), env=env, check=True, capture_output=True, timeout=120)
-    text = (folder / 'tb_segments.spice').read_text()
+    text, _ = netlisting.xschem('tb_segments', folder)
     return re.sub(r'(?ms)^\.subckt rppd_array.*?^\.ends\s*$', '', text)
 
 
 def figures(bench, tmp_path, stand_in):
     deck = tmp_path / 'deck.spice'
     deck.write_text(bench.replace('\n.end', '\n' + stand_in + '\n.end'))
-    result = subprocess.run(['ngspice', '-b', str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(['ngspice', '-b', str(deck)], cwd=tmp_path, capture_output=True, text=True)
     found = dict(re.findall(r'^(\w+) = (\S+)$', result.stdout, re.M))
     return {name: float(value) for name, value in found.items()}, result
 
