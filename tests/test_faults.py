@@ -25,7 +25,7 @@ def test_every_primitive_has_both_faults():
 
 @pytest.mark.parametrize('fault', FAULTS, ids=[fault['name'] for fault in FAULTS])
 def test_the_planted_fault_fails_its_check_in_the_words_that_signoff_looks_for(fault, tmp_path):
-    check = fault['command'].split('check-')[1]
+    check = fault['command'].split('check-')[1].split()[0]
     name = fault['says'].split()[2].rstrip(':')
     layout, _ = cases.planted(fault['name'], tmp_path, name=name)
     status, text, _ = checks.run(check, cases.write_layout(layout, tmp_path / f'{name}.gds'))
