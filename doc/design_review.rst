@@ -61,8 +61,10 @@ that holds it is named instead.
      - partly covered: the latch's input devices are 32 by 0.25 um (8 um2, checked by its
        generator), and ``python3 -m hakmatchcells.analysis.offset`` compares the offset bench's
        total sigma with the preamplifier sigma plus the latch term at every corner
-       (``runs/offset.md``). The loop's latch term waits for the ladder and the linearity loop as
-       ``flash4:spec:dnl``
+       (``runs/offset.md``, all within 0.98 to 1.31 of the hand figures). The latch part that the
+       bench measures is 1.6 to 2.4 times the input-pair term, because the cross-coupled pairs add
+       to it, so the loop's latch term needs a larger coefficient than the input pair's. The loop
+       waits for the ladder and the linearity bench as ``flash4:spec:dnl``
    * - R5
      - Without a reset the first words are whatever the operating point left, and one such word of
        0 or 15 in a 64-point record drops SNDR from 26.09 to 15.0 dB.

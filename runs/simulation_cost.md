@@ -122,7 +122,7 @@ The CI budget in the architecture (Verification, CI budget) sets 120 core-minute
 | make (layouts, netlists) and pytest | plan | 6 | 6 | 6 |
 | DRC, LVS and extraction of both configurations | plan | 16 | 16 | 16 |
 | primitive benches | plan | 6 | 6 | 6 |
-| offset, 120 runs | measured by the lead | ( ) | ( ) | ( ) |
+| offset, 120 runs | not measured in this study (runs/budget.md measures it) | | | |
 | linearity, 120 runs of the DC sweep with mismatch | measured: 40 x (9.15 + 10.81 + 10.49) core-s | 20.3 | 20.3 | 22.2 (scaled) |
 | ramps, ramp200 and sine, 130 periods at three corners | measured per period | 78.7 | 24.1 (typ ratio) | 17.8 (scaled) |
 | faults: two DNL reruns of the linearity bench | twice the linearity line | 40.6 | 40.6 | 44.4 |
