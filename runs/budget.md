@@ -1,6 +1,6 @@
 # CI budget
 
-Core-seconds are user plus system CPU time of the command and its children, from `/usr/bin/time -f "%e %U %S"`, on this project's 8-core development machine at commit 68565d6, while other work shared the machine. Each signoff step was run alone, so each includes its own reading of the layouts.
+Core-seconds are user plus system CPU time of the command and its children, from `/usr/bin/time -f "%e %U %S"`, on this project's 8-core development machine. The primitives section was measured at commit 68565d6, while other work shared the machine, with each signoff step run alone, so each includes its own reading of the layouts. The later sections name their own commits.
 
 ## Measured steps of the primitives configuration
 
@@ -21,8 +21,53 @@ The configuration holds seven cells (three pair sizes, two mirrors, two segment 
 
 The three benches cost about the same per run. The pair bench is one 241-point DC sweep, the mirror bench a 3-point DC sweep, and the segments bench an operating point, and each run costs about 0.3 core-s, most of it in starting ngspice and loading the kit's models (runs/mirror_error.md and runs/segment_error.md give the cost of each bench alone). In `python3 -m pytest -q tests --durations=12` at commit 2d2b648, the comparison with the kit's DRC deck took 6.0 s and each of the five tests that applies a fault patch to a copy and builds there took 0.6 to 0.9 s.
 
-CI for this state (`make`, then `make ci`, which builds again, runs the own checks, pytest and both signoff configurations) is about 210 core-s, so it stays far inside the 60 minutes on 2 cores.
+CI for that state (`make`, then `make ci`, which builds again, runs the own checks, pytest and both signoff configurations) was about 210 core-s.
 
-## Plan for the converter
+## The comparator configuration
 
-The architecture's table of 119 core-minutes still stands as the target. Its largest line, the transient benches of the extracted top, is not measured yet: the cost of one clock period of a 15-slice stand-in is pending (`hakmatchcells:study:simulation_cost`).
+`signoff run signoff/flash4.toml` at commit cbf289f, run alone on the same machine, took 266 s wall and 1921 core-s (32.0 core-minutes). Its DRC, LVS and extraction of the comparator and the latch take about 10 s wall. The rest is the offset bench, 123 runs (40 samples and one run without mismatch at each of three corners), and the fault latch_feeds_unshielded (a copy, `make views netlists` and the 3 runs of its row, 23 s wall). One offset run costs about 15 core-s on the extracted comparator with the default solver: four operating points and six transients of 4 ns with a 20 ps step and a largest step of 100 ps. In single runs of one sample at typ on the shared machine, the 100 ps largest step took 9.4 core-s and KLU with it 7.4, against 12.2 with neither, but repeated runs of one deck spread from 7.5 to 12.9 core-s there, so these savings are rough. KLU failed the transient operating point of one fast_hot sample of an earlier latch where the default solver converged, so the bench keeps the default solver. The plan's 12 core-minutes for this bench assumed 6 s a run, and the measured cost is about 2.5 times that.
+
+CI for the state of commit 68aff11, `.ci/run` on a clean clone with an empty HOME, took 339 s wall and 2157 core-s (36 core-minutes) on this machine: pytest (449 tests), the own checks, the primitives configuration and the flash4 configuration with the offset bench and its fault, and the offset analysis. On 2 cores that is about 18 minutes. In a fresh clone at the same commit, `make views netlists` took 8.0 core-s, `make check` 8.8 and pytest 23.3 core-s (0.7 core-minutes together).
+
+## Stand-in with the drawn comparator's slice
+
+runs/simulation_cost.md measures the 15-slice stand-in with the first latch. Its variant n12r (item 8 of `runs/standin/standin.py`) takes the loads (rppd 3 by 21 um) and the latch of the drawn comparator: 39 MOS in each latch with the two inverters on each output, the 2/0.25 um tail, the 32/0.25 um input pair and the 8/0.5 um cross-coupled pairs. It was run at commit cbf289f, three times for each case, with the median taken, while other work shared the machine:
+
+    python3 runs/standin/standin.py build/standin --only i8_ --repeat 3
+
+| corner | operating point | 5 ns period, 10 ps step | 5 ns period, 50 ps step | DC sweep, 41 points | DC sweep with mismatch, two halves | Q8 decision, 12.5 mV |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ | 3.01 | 10.55 | 3.40 | 4.91 | 7.20 | 1.810 ns |
+| slow_cold | 3.68 | 10.84 | 3.68 | 6.90 | 13.72 | 1.842 ns |
+| fast_hot | 4.14 | 10.63 | 3.01 | 4.66 | 11.24 | 1.836 ns |
+
+Core-seconds; the period figures come from the iteration count of the second period. Every run passed its judgement (runs/simulation_cost.md, Method), and the decisions were the same at both steps. The revised latch costs about what the first one did (11.3 to 11.8 core-s per period at 10 ps), because the period cost follows the iteration count, which is the same. At a 50 ps step a period costs 3.0 to 3.7 core-s at every corner, which the first study measured at typ only. Q8 now decides about 0.56 ns after the rising edge of CLK at 1.25 ns, 0.3 ns later than with the first latch, because its tail is weaker.
+
+## CI budget of the converter
+
+The architecture (Verification, CI budget) sets 120 core-minutes, 60 minutes on 2 cores. The table rebuilds it from the measured costs. The dynamic benches take 130 periods per corner at three corners and 20 ngspice starts per corner at the cost of an operating point (3.61 core-s on average), as in runs/simulation_cost.md. The linearity bench is priced at the two-half DC sweep with mismatch (40 x 32.2 core-s), because the single sweep failed at typ with the mismatch libraries. Lines marked plan are not measured yet.
+
+| step | source | core-minutes, as planned, 10 ps | as planned, 50 ps | 50 ps, DNL faults at typ only |
+| --- | --- | --- | --- | --- |
+| make (layouts, netlists), own checks and pytest | measured, this state | 0.7 | 0.7 | 0.7 |
+| DRC, LVS and extraction of both configurations | measured, this state; plan 16 with the ladder, encoder and top | 16 | 16 | 16 |
+| primitive benches and faults | measured at commit 68565d6 | 2.7 | 2.7 | 2.7 |
+| offset, 123 runs, and its fault | measured, this state | 31.5 | 31.5 | 31.5 |
+| linearity, 120 runs of the two-half DC sweep with mismatch | measured on the stand-in | 21.4 | 21.4 | 21.4 |
+| ramps, ramp200 and sine, 130 periods at three corners | measured on the stand-in | 72.9 | 25.5 | 25.5 |
+| faults: two DNL reruns of the linearity bench | twice the linearity line, or twice its typ runs | 42.9 | 42.9 | 9.6 |
+| faults: two LVS reruns and two own checks | plan | 10 | 10 | 10 |
+| total | | 198 | 151 | 117 |
+
+## Device count
+
+At n = 12 units per side, CI stays within 120 core-minutes only with both cuts: a largest time step of 50 ps in the dynamic benches, and the two DNL faults run at the typical corner only. It then comes to about 117 core-minutes, with 3 to spare, so the third cut below is needed for a margin. With the benches as planned it comes to about 151 core-minutes at a 50 ps step and 198 at 10 ps, and no device count closes it. The DC side alone, the offset bench, the linearity bench and its two fault reruns, is about 96 core-minutes, and the DC sweeps hardly depend on the HBT count (runs/simulation_cost.md: a DC sweep costs 3 to 7 core-s in every variant). Scaled by the per-period costs of runs/simulation_cost.md at a 10 ps step, the transient line at 50 ps would be about 20 core-minutes at n = 8 and 30 at n = 16, against 25.5 at n = 12. n = 16 would therefore take the cut budget over 120 unless the third cut below also comes. n = 8 would save about 5 to 7 core-minutes, but the HBT part of the offset grows by sqrt(12/8), to a total at fast_hot of about 2.6 mV by the hand figures of runs/offset.md and about 3.3 mV with the latch part that the bench measured there, which leaves offset_sigma (4.0 mV) and the DNL row little room. We keep n = 12, which meets offset_sigma with 1.4 mV of margin at fast_hot (runs/offset.md).
+
+We propose these cuts, in this order, for the issues that build the linearity bench and the top:
+
+1. State a largest time step of 50 ps in every dynamic bench, once the extracted top confirms that the decisions and the aperture delay do not move (at typ the stand-in's decision moved by 1 ps).
+2. Run the two DNL faults at one corner. signoff simulates a fault's row alone at all its corners; the row holds at typical, slow_cold and fast_hot, so this needs a fault bench of our own at typ (a copy of the linearity bench with one corner), or signoff support, which we have not asked for.
+3. If the offset bench stays at 31 core-minutes, try KLU again on the final comparator over all 120 samples; it would save about 12 core-minutes if no sample fails.
+4. Fewer ramp periods (ramps and ramp200 hold about 63 of the 130), at 0.17 core-minutes per period cut from all three corners at 50 ps.
+
+The row hakmatchcells:row:ci_budget stays in signoff/pending until the converter's CI is measured within 120 core-minutes.
