@@ -4,6 +4,7 @@ import pytest
 
 from cases import mirror_layouts as cases
 from cases import pair_layouts
+from refusals import refusal
 from hakmatchcells.checks import __main__ as checks
 from hakmatchcells.checks import centroid, gds
 from hakmatchcells.primitives import mirror
@@ -32,12 +33,7 @@ from hakmatchcells.primitives import mirror
     (dict(ring=1), 'ring'),
 ])
 def test_bad_parameters_name_themselves_and_write_nothing(changes, parameter, tmp_path):
-    params = dict(schematic_dir=str(tmp_path / 'views'))
-    params.update(changes)
-    with pytest.raises(ValueError) as error:
-        mirror.nmos_mirror(**params)
-    assert str(error.value).startswith(f'{parameter}:')
-    assert not (tmp_path / 'views').exists()
+    assert refusal(mirror.nmos_mirror, changes, tmp_path).startswith(f'{parameter}:')
 
 
 @pytest.mark.parametrize('changes', [

@@ -3,6 +3,7 @@ import os
 import pytest
 
 from cases import pair_layouts as cases
+from refusals import refusal
 from hakmatchcells.checks import __main__ as checks
 from hakmatchcells.primitives import pair
 
@@ -30,12 +31,7 @@ from hakmatchcells.primitives import pair
     (dict(ring=1), 'ring'),
 ])
 def test_bad_parameters_name_themselves_and_write_nothing(changes, parameter, tmp_path):
-    params = dict(n=4, rows=2, schematic_dir=str(tmp_path / 'views'))
-    params.update(changes)
-    with pytest.raises(ValueError) as error:
-        pair.npn_pair(**params)
-    assert str(error.value).startswith(f'{parameter}:')
-    assert not (tmp_path / 'views').exists()
+    assert refusal(pair.npn_pair, changes, tmp_path, n=4, rows=2).startswith(f'{parameter}:')
 
 
 @pytest.mark.parametrize('changes', [dict(row_pitch=6.46), dict(pitch=6.0), dict(pitch=6.005)])

@@ -3,6 +3,7 @@ import os
 import pytest
 
 from cases import segment_layouts as cases
+from refusals import refusal
 from hakmatchcells.checks import __main__ as checks
 from hakmatchcells.checks import centroid, gds
 from hakmatchcells.primitives import segments
@@ -39,12 +40,7 @@ def run(check, generated, tmp_path):
     (dict(ring=1), 'ring'),
 ])
 def test_bad_parameters_name_themselves_and_write_nothing(changes, parameter, tmp_path):
-    params = dict(schematic_dir=str(tmp_path / 'views'))
-    params.update(changes)
-    with pytest.raises(ValueError) as error:
-        segments.rppd_array(**params)
-    assert str(error.value).startswith(f'{parameter}:')
-    assert not (tmp_path / 'views').exists()
+    assert refusal(segments.rppd_array, changes, tmp_path).startswith(f'{parameter}:')
 
 
 @pytest.mark.parametrize('changes', [

@@ -103,7 +103,7 @@ KLU saves a third of a transient period (16.9 to 11.3 s) and half of a DC sweep 
 
 signoff selects the mismatch models through the `_mismatch` sections of the kit's corner libraries (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch, hbt_typ_mismatch, with wcs and bcs and ss and ff in the same way, and dio without mismatch), and sample k through `.option seed=k`. The kit draws the parameters with agauss in each instance (npn13G2 area with 10 % sigma, MOS delvto and factuo, rppd sheet resistance, width and length). The stand-in takes seed 1.
 
-The operating point converges at all three corners with the mismatch libraries. It needs dynamic gmin stepping, as it does without them. The 41-point sweep from -200 mV does not converge at typ: gmin stepping and source stepping fail at its first point (ngspice names an npn13G2 of slice 1), and no figure comes out. A sweep that starts at +200 mV, tried once by hand at typ, fails in the same way. Two half sweeps that start near zero input, from -20 mV up to +200 mV and from +20 mV down to -200 mV (46 points, the halves overlap because ngspice's meas finds no crossing in a sweep's first step), converge at all three corners. They cost 9 to 11 core-s, about twice a single sweep, because each half solves its own operating point. Without mismatch the single sweep converges everywhere. Only seed 1 was tried, so the linearity bench must expect some seeds to fail a single sweep.
+The operating point converges at all three corners with the mismatch libraries. It needs dynamic gmin stepping, as it does without them. The 41-point sweep from -200 mV does not converge at typ: gmin stepping and source stepping fail at its first point (ngspice names an npn13G2 of slice 1), and no figure comes out. A sweep that starts at +200 mV, run once at typ, fails in the same way. Two half sweeps that start near zero input, from -20 mV up to +200 mV and from +20 mV down to -200 mV (46 points, the halves overlap because ngspice's meas finds no crossing in a sweep's first step), converge at all three corners. They cost 9 to 11 core-s, about twice a single sweep, because each half solves its own operating point. Without mismatch the single sweep converges everywhere. Only seed 1 was tried, so the linearity bench must expect some seeds to fail a single sweep.
 
 ## C-only extraction
 
