@@ -6,8 +6,8 @@ export PDK = ihp-sg13g2
 BUILD := build
 PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2 nmos_mirror nmos_mirror_vbn rppd_array rppd_array_series
 CELLS := latch
-BLOCKS := comparator
-SCHEMATICS := npn_pair nmos_mirror rppd_array latch comparator
+BLOCKS := comparator ladder
+SCHEMATICS := npn_pair nmos_mirror rppd_array latch comparator ladder
 BENCHES := tb_pair tb_mirror tb_segments tb_offset
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 

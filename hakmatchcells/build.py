@@ -22,6 +22,9 @@ REFERENCE = {
     # 12 units per side, and loads of about 3.7 kOhm, short enough that 80 uA steered into one load
     # leaves at most 0.3 V of collector-base forward bias at slow_cold
     'comparator': (comparator.comparator, dict(units=12, rows=4, load_length=21.0)),
+
+    # 16 segments of about 100 Ohm from T00 (VREFN) to T16 (VREFP), half an LSB each
+    'ladder': (segments.rppd_array, dict(mode='series', segments=16, width=10.0, length=3.6)),
 }
 HAND_DRAWN = {'latch'}   # schematic and symbol hand-written in xschem/, so the build writes neither
 
