@@ -7,7 +7,8 @@ BUILD := build
 PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2 nmos_mirror nmos_mirror_vbn rppd_array rppd_array_series
 CELLS := latch
 BLOCKS := comparator ladder
-SCHEMATICS := npn_pair nmos_mirror rppd_array latch comparator ladder
+COLUMNS := frontend
+SCHEMATICS := npn_pair nmos_mirror rppd_array latch comparator ladder frontend
 BENCHES := tb_pair tb_mirror tb_segments tb_offset
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
@@ -30,9 +31,13 @@ $(BUILD)/installed: pyproject.toml
 	@mkdir -p $(BUILD) && touch $@
 
 # VIEWS
-views: $(ALL_GDS)
+# a column has a generated schematic and symbol, and no layout yet
+views: $(ALL_GDS) $(COLUMNS:%=$(BUILD)/xschem/%.sch)
 
 $(BUILD)/gds/%.gds $(BUILD)/spice/%.gen.spice: $(SOURCES)
+	$(PYTHON) -m hakmatchcells.build $* --out $(BUILD)
+
+$(COLUMNS:%=$(BUILD)/xschem/%.sch): $(BUILD)/xschem/%.sch: $(SOURCES) $(wildcard xschem/*.sym)
 	$(PYTHON) -m hakmatchcells.build $* --out $(BUILD)
 
 # NETLISTS

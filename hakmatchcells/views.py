@@ -103,6 +103,68 @@ class Netlist:
 
 
 @dataclass
+class Instance:
+    """A subcircuit of our own in a block schematic, with the pins of its xschem symbol."""
+    name: str
+    symbol: str      # the symbol's path
+    nets: dict       # pin -> net
+
+    def pins(self):
+        """(pin, x, y) of each pin box of the symbol, in netlist order."""
+        found = []
+        with open(self.symbol) as symbol:
+            for line in symbol:
+                if not line.startswith('B 5 '):
+                    continue
+                left, bottom, right, top = (float(value) for value in line.split()[2:6])
+                props = dict(field.split('=', 1) for field in line.split('{', 1)[1].rstrip().rstrip('}').split()
+                             if '=' in field)
+                found.append((int(props['sim_pinnumber']), props['name'], (left + right) / 2, (bottom + top) / 2))
+        if not found:
+            raise ValueError(f'{self.symbol}: no pins')
+        names = [name for _, name, _, _ in found]
+        if sorted(names) != sorted(self.nets):
+            raise ValueError(f'{self.name}: pins {sorted(self.nets)} do not match the symbol\'s {sorted(names)}')
+        return [(name, x, y) for _, name, x, y in sorted(found)]
+
+
+@dataclass
+class Block:
+    """A schematic of our own subcircuits and kit devices, joined by net labels, in one column."""
+    name: str
+    ports: list
+    instances: list   # Instance or Device
+    note: str = ''
+
+    def schematic(self):
+        lines = [XSCHEM_VERSION, 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+        if self.note:
+            lines.append(f'T {{{self.note}}} -200 -300 0 0 0.3 0.3 {{}}')
+        for i, port in enumerate(self.ports):
+            lines.append(f'C {{iopin.sym}} -200 {-200 + 40 * i} 0 0 {{name=p{i + 1} lab={port}}}')
+        y = -200
+        for part in self.instances:
+            if isinstance(part, Device):
+                kind = KIT_DEVICES[part.kind]
+                symbol, nets, pins = kind['symbol'], part.pins, kind['pins']
+                props = ' '.join((f'name={part.name}',) + kind['props']
+                                 + tuple(f'{k}={v}' for k, v in part.params.items()))
+            else:
+                symbol, nets, pins = os.path.basename(part.symbol), part.nets, part.pins()
+                props = f'name={part.name}'
+            lines.append(f'C {{{symbol}}} 200 {y} 0 0 {{{props}}}')
+            for pin, dx, dy in pins:
+                flip = 0 if dx < 0 else 1
+                lines.append(f'C {{lab_pin.sym}} {200 + dx:g} {y + dy:g} 0 {flip} '
+                             f'{{name=l{part.name}_{pin} lab={nets[pin]}}}')
+            y += int(max(dy for _, _, dy in pins)) + 100
+        return '\n'.join(lines) + '\n'
+
+    def symbol(self, left, right):
+        return Netlist(self.name, self.ports, [], self.note).symbol(left, right)
+
+
+@dataclass
 class Generated:
     """What a generator returns: the layout cell, its views and its placed units."""
     layout: object

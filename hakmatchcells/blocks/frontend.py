@@ -1,0 +1,53 @@
+"""The converter's front end: the ladder, the comparator slices and the tail reference on IBIAS."""
+import os
+
+from .. import views
+
+COMPARATORS = 15
+SEGMENTS = COMPARATORS + 1
+SYMBOLS = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), 'xschem')
+
+# the column's one tail reference: two diode-connected units of the tail size, whose gate line
+# (the IBIAS port) biases the outputs-only tails of every slice
+REFERENCE_UNITS = 2
+REFERENCE_SIZE = dict(w='4u', l='2u', ng=2)
+
+INPUTS = ['VINP', 'VINN', 'VREFP', 'VREFN', 'IBIAS', 'CLK', 'RST']
+SUPPLIES = ['VDD', 'VSS']
+
+
+def tap(k):
+    """The net of ladder tap k; the end taps are the reference inputs."""
+    if k == 0:
+        return 'VREFN'
+    if k == SEGMENTS:
+        return 'VREFP'
+    return f'T{k:02d}'
+
+
+def ports():
+    outputs = [f'Q{k:02d}' for k in range(1, COMPARATORS + 1)]
+    test_points = [f'PA{k:02d}{side}' for k in range(1, COMPARATORS + 1) for side in 'PN']
+    taps = [tap(k) for k in range(1, SEGMENTS)]
+    return INPUTS + outputs + test_points + taps + SUPPLIES
+
+
+def frontend(name='frontend', note='', schematic_dir=None, symbols=SYMBOLS):
+    """The schematic and symbol of the front end; comparator k takes taps k and 16 - k."""
+    parts = [views.Instance('xladder', os.path.join(symbols, 'ladder.sym'),
+                            dict({f'T{k:02d}': tap(k) for k in range(SEGMENTS + 1)}, VSS='VSS'))]
+    for i in range(1, REFERENCE_UNITS + 1):
+        parts.append(views.Device(f'MREF{i}', 'sg13_lv_nmos', dict(D='IBIAS', G='IBIAS', S='VSS', B='VSS'),
+                                  REFERENCE_SIZE))
+    for k in range(1, COMPARATORS + 1):
+        parts.append(views.Instance(
+            f'xc{k:02d}', os.path.join(symbols, 'comparator.sym'),
+            dict(VINP='VINP', VINN='VINN', VREFP=tap(k), VREFN=tap(SEGMENTS - k), VBN='IBIAS', CLK='CLK',
+                 RST='RST', Q=f'Q{k:02d}', QB=f'QB{k:02d}', PAP=f'PA{k:02d}P', PAN=f'PA{k:02d}N', VDD='VDD',
+                 VSS='VSS')))
+    block = views.Block(name, ports(), parts, note)
+    left = INPUTS + SUPPLIES
+    texts = {'.sch': block.schematic(), '.sym': block.symbol(left, [p for p in block.ports if p not in left])}
+    if schematic_dir:
+        views.write(schematic_dir, name, texts)
+    return texts
