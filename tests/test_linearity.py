@@ -144,13 +144,13 @@ def test_a_garbled_sweep_fails(damage, words, tmp_path):
 
 
 def test_legs_that_disagree_fail_as_a_path_dependent_state(tmp_path):
-    inputs, outputs = linearity.read_sweep(write(tmp_path, sweep_text(path_error=2e-4)))
+    inputs, outputs = linearity.read_sweep(write(tmp_path, sweep_text(path_error=1.05e-3)))
     with pytest.raises(linearity.LinearityError, match='depends on the path'):
         linearity.falling_leg(inputs, outputs)
 
 
 def test_legs_within_the_agreement_pass(tmp_path):
-    inputs, outputs = linearity.read_sweep(write(tmp_path, sweep_text(path_error=0.5e-4)))
+    inputs, outputs = linearity.read_sweep(write(tmp_path, sweep_text(path_error=0.95e-3)))
     linearity.falling_leg(inputs, outputs)
 
 
@@ -346,3 +346,51 @@ def test_a_simulation_that_fails_fails_the_bench(tmp_path):
     environment['SIGNOFF_HEADER'] = str(tmp_path / 'no_header.spice')
     with pytest.raises(linearity.LinearityError, match='ngspice'):
         linearity.run('frontend', linearity.STEP, environment)
+
+
+# STEP CHECK
+def thresholds_csv(folder, name, values):
+    run = folder / name
+    run.mkdir(parents=True)
+    lines = ['comparator,dc_threshold_mv,gain,latch_sigma_mv,threshold_mv']
+    lines += [f'{k},{value},2.5,1.95,{value}' for k, value in enumerate(values, 1)]
+    (run / 'thresholds.csv').write_text('\n'.join(lines) + '\n')
+
+
+@pytest.mark.parametrize('order, comparator', [((0.02, -0.03), 12), ((-0.03, 0.02), 3)])
+def test_the_step_check_takes_the_largest_difference_in_either_order(order, comparator, tmp_path):
+    coarse, fine = tmp_path / 'coarse', tmp_path / 'fine'
+    base = [threshold * 1e3 for threshold in IDEAL]
+    thresholds_csv(coarse, 'typ_sample_1', base)
+    moved = list(base)
+    moved[2] += order[0]
+    moved[11] += order[1]
+    thresholds_csv(fine, 'typ_sample_1', moved)
+    (found,) = linearity.step_errors(str(coarse), str(fine))
+    assert found[0] == 'typ_sample_1' and found[1] == pytest.approx(0.03) and found[2] == comparator
+
+
+def test_the_step_check_fails_where_a_run_is_missing(tmp_path):
+    thresholds_csv(tmp_path / 'fine', 'typ_sample_1', [0.0] * 15)
+    (tmp_path / 'coarse').mkdir()
+    with pytest.raises(linearity.LinearityError, match='no thresholds'):
+        linearity.step_errors(str(tmp_path / 'coarse'), str(tmp_path / 'fine'))
+
+
+def test_the_step_check_fails_on_a_short_table(tmp_path):
+    thresholds_csv(tmp_path / 'coarse', 'typ', [0.0] * 14)
+    with pytest.raises(linearity.LinearityError, match='not 1 to 15'):
+        linearity.read_thresholds(str(tmp_path / 'coarse' / 'typ' / 'thresholds.csv'))
+
+
+def test_the_step_check_fails_on_a_garbled_table(tmp_path):
+    thresholds_csv(tmp_path / 'coarse', 'typ', [0.0] * 15)
+    path = tmp_path / 'coarse' / 'typ' / 'thresholds.csv'
+    path.write_text(path.read_text().replace('7,0.0', '7,zero'))
+    with pytest.raises(linearity.LinearityError, match='not numbers'):
+        linearity.read_thresholds(str(path))
+
+
+def test_the_step_check_fails_on_an_empty_folder(tmp_path):
+    with pytest.raises(linearity.LinearityError, match='no runs'):
+        linearity.step_errors(str(tmp_path), str(tmp_path))

@@ -15,7 +15,9 @@ LSB = 0.025              # V, so threshold k lies at (k - 8) LSB
 COMPARATORS = 15
 SPAN = 0.2               # the sweep covers +-SPAN of differential input
 STEP = 0.01
-AGREEMENT = 1e-4       # V: one output at one input, rising leg against falling leg
+# one output at one input, rising leg against falling leg; ngspice's default reltol of 1e-3 lets each
+# solution of a node near 1 V sit up to about 1 mV off, so a smaller difference is the solver's tolerance
+AGREEMENT = 1e-3       # V
 
 # BENCH
 COMMON_MODE = 1.05
@@ -347,12 +349,54 @@ def run(cell, step, environment):
     return lines
 
 
+# STEP CHECK
+def read_thresholds(path, comparators=COMPARATORS):
+    """DC thresholds in mV, by comparator, from the thresholds.csv of one run."""
+    if not os.path.isfile(path):
+        raise LinearityError(f'{path}: no thresholds')
+    with open(path) as table:
+        lines = [line.strip().split(',') for line in table if line.strip()]
+    if not lines or lines[0][:2] != ['comparator', 'dc_threshold_mv']:
+        raise LinearityError(f'{path}: not a thresholds table')
+    try:
+        found = {int(fields[0]): float(fields[1]) for fields in lines[1:]}
+    except (ValueError, IndexError):
+        raise LinearityError(f'{path}: a line that is not numbers') from None
+    if sorted(found) != list(range(1, comparators + 1)) or len(lines) != comparators + 1:
+        raise LinearityError(f'{path}: comparators {sorted(found)}, not 1 to {comparators}')
+    return [found[k] for k in range(1, comparators + 1)]
+
+
+def step_errors(coarse, fine):
+    """For each run that both spec folders hold: the largest |coarse - fine| DC threshold in mV, and where."""
+    runs = sorted(name for name in os.listdir(fine) if os.path.isfile(os.path.join(fine, name, 'thresholds.csv')))
+    if not runs:
+        raise LinearityError(f'{fine}: no runs with thresholds')
+    found = []
+    for name in runs:
+        errors = [abs(a - b) for a, b in zip(read_thresholds(os.path.join(coarse, name, 'thresholds.csv')),
+                                               read_thresholds(os.path.join(fine, name, 'thresholds.csv')))]
+        largest = max(errors)
+        found.append((name, largest, errors.index(largest) + 1))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog='python -m hakmatchcells.analysis.linearity')
-    parser.add_argument('cell', help='the subcircuit of the front end or the converter in $SIGNOFF_NETLIST')
+    parser.add_argument('cell', nargs='?', help='the subcircuit of the front end or the converter in $SIGNOFF_NETLIST')
     parser.add_argument('--step', type=float, default=STEP, help='sweep step in V (default 0.01)')
+    parser.add_argument('--against', nargs=2, metavar=('COARSE', 'FINE'),
+                        help='compare the DC thresholds of two linearity folders of signoff sim, run by run')
     args = parser.parse_args(argv)
+    if bool(args.cell) == bool(args.against):
+        parser.error('give a cell to run the bench, or --against COARSE FINE')
     try:
+        if args.against:
+            found = step_errors(*args.against)
+            print('\n'.join(f'{name}: {error:.4f} mV at comparator {k}' for name, error, k in found))
+            name, error, k = max(found, key=lambda row: row[1])
+            print(f'largest: {error:.4f} mV, {name} comparator {k}, over {len(found)} runs')
+            return 0
         lines = run(args.cell, args.step, os.environ)
     except (LinearityError, OSError) as error:
         print(f'ERROR linearity: {error}')
