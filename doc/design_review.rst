@@ -37,7 +37,10 @@ that holds it is named instead.
      - Preamplifier outputs and ladder taps are labelled in the top cell as test points and are
        ports of the schematic.
      - Both DNL faults caught in CI.
-     - pending: ``hakmatchcells:fault:comparator_emitter_2to1``,
+     - partly covered: the front end's schematic has PA01P to PA15N and the inner taps T01 to T15
+       as ports, and the linearity bench connects to the cell by its ports and reads only those
+       test points (``hakmatchcells.analysis.linearity``). The faults wait for the converter top
+       as ``hakmatchcells:fault:comparator_emitter_2to1`` and
        ``hakmatchcells:fault:ladder_segment_half_width``
    * - R3
      - The preamplifier pole lags the input by 0.3 to 0.5 ns, so a model that samples at the clock
@@ -64,7 +67,11 @@ that holds it is named instead.
        (``runs/offset.md``, all within 0.98 to 1.31 of the hand figures). The latch part that the
        bench measures is 1.6 to 2.4 times the input-pair term, because the cross-coupled pairs add
        to it, so the loop's latch term needs a larger coefficient than the input pair's. The loop
-       waits for the ladder and the linearity bench as ``flash4:spec:dnl``
+       adds the input pair's term, from the kit's coefficient and the netlist's gate areas, divided
+       by each comparator's measured gain and drawn with the sample's seed. On the front end's
+       schematic (``runs/linearity.md``) the dnl row is missed at fast_hot (0.516 LSB in one of 40
+       samples), and with the latch term scaled by the offset bench's factors it would reach 0.72
+       LSB. It stays pending as ``flash4:spec:dnl`` and ``hakmatchcells:row:loop_latch_term``
    * - R5
      - Without a reset the first words are whatever the operating point left, and one such word of
        0 or 15 in a 64-point record drops SNDR from 26.09 to 15.0 dB.
@@ -85,8 +92,11 @@ that holds it is named instead.
      - partly covered: ``runs/simulation_cost.md`` measures a clock period, a DC sweep and an
        operating point of a 15-slice stand-in at every corner with KLU, and ``runs/budget.md``
        rebuilds the CI budget from them and from the offset bench's measured cost. The offset
-       bench searches in 6 steps of one clock. The budget closes only with the cuts that it
-       proposes, so it stays open as ``hakmatchcells:row:ci_budget``
+       bench searches in 6 steps of one clock. The linearity bench sweeps with RST high and CLK
+       low, 10 mV steps with interpolation (within 0.005 mV of a 1 mV sweep), and folds its sweep
+       so that one operating point at zero input serves it, which converged in all 120 samples on
+       the front end's schematic at 5.7 core-s a run (``runs/linearity.md``). The budget closes
+       only with the cuts that it proposes, so it stays open as ``hakmatchcells:row:ci_budget``
    * - R7
      - With only stretch rows, signoff fails the primitives configuration because no binding row
        is measured.

@@ -45,7 +45,7 @@ Core-seconds; the period figures come from the iteration count of the second per
 
 ## CI budget of the converter
 
-The architecture (Verification, CI budget) sets 120 core-minutes, 60 minutes on 2 cores. The table rebuilds it from the measured costs. The dynamic benches take 130 periods per corner at three corners and 20 ngspice starts per corner at the cost of an operating point (3.61 core-s on average), as in runs/simulation_cost.md. The linearity bench is priced at the two-half DC sweep with mismatch (40 x 32.2 core-s), because the single sweep failed at typ with the mismatch libraries. Lines marked plan are not measured yet.
+The architecture (Verification, CI budget) sets 120 core-minutes, 60 minutes on 2 cores. The table rebuilds it from the measured costs. The dynamic benches take 130 periods per corner at three corners and 20 ngspice starts per corner at the cost of an operating point (3.61 core-s on average), as in runs/simulation_cost.md. The linearity bench is priced at its folded DC sweep on the front end's schematic, 5.7 core-s a run at commit 82e4c86 (runs/linearity.md), which needs one operating point where the stand-in's sweep in two halves needed two (32.2 core-s for 40 runs of a corner there). The extracted front end will cost more. Lines marked plan are not measured yet.
 
 | step | source | core-minutes, as planned, 10 ps | as planned, 50 ps | 50 ps, DNL faults at typ only |
 | --- | --- | --- | --- | --- |
@@ -53,15 +53,15 @@ The architecture (Verification, CI budget) sets 120 core-minutes, 60 minutes on 
 | DRC, LVS and extraction of both configurations | measured, this state; plan 16 with the ladder, encoder and top | 16 | 16 | 16 |
 | primitive benches and faults | measured at commit 68565d6 | 2.7 | 2.7 | 2.7 |
 | offset, 123 runs, and its fault | measured, this state | 31.5 | 31.5 | 31.5 |
-| linearity, 120 runs of the two-half DC sweep with mismatch | measured on the stand-in | 21.4 | 21.4 | 21.4 |
+| linearity, 120 runs of the folded DC sweep with mismatch | measured on the front end's schematic | 11.4 | 11.4 | 11.4 |
 | ramps, ramp200 and sine, 130 periods at three corners | measured on the stand-in | 72.9 | 25.5 | 25.5 |
-| faults: two DNL reruns of the linearity bench | twice the linearity line, or twice its typ runs | 42.9 | 42.9 | 9.6 |
+| faults: two DNL reruns of the linearity bench | twice the linearity line, or twice its typ runs | 22.8 | 22.8 | 7.6 |
 | faults: two LVS reruns and two own checks | plan | 10 | 10 | 10 |
-| total | | 198 | 151 | 117 |
+| total | | 168 | 121 | 106 |
 
 ## Device count
 
-At n = 12 units per side, CI stays within 120 core-minutes only with both cuts: a largest time step of 50 ps in the dynamic benches, and the two DNL faults run at the typical corner only. It then comes to about 117 core-minutes, with 3 to spare, so the third cut below is needed for a margin. With the benches as planned it comes to about 151 core-minutes at a 50 ps step and 198 at 10 ps, and no device count closes it. The DC side alone, the offset bench, the linearity bench and its two fault reruns, is about 96 core-minutes, and the DC sweeps hardly depend on the HBT count (runs/simulation_cost.md: a DC sweep costs 3 to 7 core-s in every variant). Scaled by the per-period costs of runs/simulation_cost.md at a 10 ps step, the transient line at 50 ps would be about 20 core-minutes at n = 8 and 30 at n = 16, against 25.5 at n = 12. n = 16 would therefore take the cut budget over 120 unless the third cut below also comes. n = 8 would save about 5 to 7 core-minutes, but the HBT part of the offset grows by sqrt(12/8), to a total at fast_hot of about 2.6 mV by the hand figures of runs/offset.md and about 3.3 mV with the latch part that the bench measured there, which leaves offset_sigma (4.0 mV) and the DNL row little room. We keep n = 12, which meets offset_sigma with 1.4 mV of margin at fast_hot (runs/offset.md).
+At n = 12 units per side, CI stays within 120 core-minutes only with both cuts: a largest time step of 50 ps in the dynamic benches, and the two DNL faults run at the typical corner only. It then comes to about 106 core-minutes with the linearity bench at its cost on the front end's schematic, 14 to spare, which the extracted front end will take a part of. With the benches as planned it comes to about 121 core-minutes at a 50 ps step and 168 at 10 ps, and no device count closes it. The DC side alone, the offset bench, the linearity bench and its two fault reruns, is about 66 core-minutes, and the DC sweeps hardly depend on the HBT count (runs/simulation_cost.md: a DC sweep costs 3 to 7 core-s in every variant). Scaled by the per-period costs of runs/simulation_cost.md at a 10 ps step, the transient line at 50 ps would be about 20 core-minutes at n = 8 and 30 at n = 16, against 25.5 at n = 12. n = 16 would therefore take the cut budget over 120 unless the third cut below also comes. n = 8 would save about 5 to 7 core-minutes, but the HBT part of the offset grows by sqrt(12/8), to a total at fast_hot of about 2.6 mV by the hand figures of runs/offset.md and about 3.3 mV with the latch part that the bench measured there, which leaves offset_sigma (4.0 mV) and the DNL row little room. We keep n = 12, which meets offset_sigma with 1.4 mV of margin at fast_hot (runs/offset.md).
 
 We propose these cuts, in this order, for the issues that build the linearity bench and the top:
 
