@@ -8,7 +8,7 @@ PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2 nmos_mirror nmos_mirror_vbn rppd
 CELLS := latch
 BLOCKS := comparator ladder
 SCHEMATICS := npn_pair nmos_mirror rppd_array latch comparator ladder
-BENCHES := tb_pair tb_mirror tb_segments tb_offset
+BENCHES := tb_pair tb_mirror tb_segments tb_offset tb_ladder
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
