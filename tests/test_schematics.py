@@ -5,7 +5,7 @@ import netlisting
 
 from hakmatchcells import build
 
-COMMITTED = ['npn_pair', 'nmos_mirror', 'rppd_array']
+COMMITTED = ['npn_pair', 'nmos_mirror', 'rppd_array', 'ladder']
 
 
 def netlist_devices(text):
