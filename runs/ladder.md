@@ -37,13 +37,13 @@ The layout covers 2098.8 um2. The generator was not changed, and rppd_array and 
 
 `signoff sim signoff/flash4.toml ladder` on the extracted ladder, without mismatch.
 
-| corner | tap_error_uv | worst tap | ladder_ua | segment_ohm |
-| --- | --- | --- | --- | --- |
-| typ, 27 C | 26.053 | T01 | 123.02 | 101.61 |
-| slow_cold, -40 C | 23.987 | T15 | 113.27 | 110.36 |
-| fast_hot, 125 C | 28.337 | T01 | 133.81 | 93.42 |
+| corner | tap_error_uv | ladder_ua | segment_ohm |
+| --- | --- | --- | --- |
+| typ, 27 C | 26.053 | 123.02 | 101.61 |
+| slow_cold, -40 C | 23.987 | 113.27 | 110.36 |
+| fast_hot, 125 C | 28.337 | 133.81 | 93.42 |
 
-The own row ladder_tap_error (at most 250 uV) is met at every corner, with a margin of about 9.
+The own row ladder_tap_error (at most 250 uV) is met at every corner, with a margin of about 9. `signoff run signoff/flash4.toml --only spec -v -j 3` at commit a0ef089, whose design files equal those of 6e30d47, judged it the same way, with the same three values (spec ends OPEN on the rows that wait for the converter top).
 
 ## Hand check
 
@@ -53,7 +53,7 @@ Magic cuts each inner tap's Metal3 join at its label, which sits in the middle o
 
     error(k) = (VREFP - VREFN) x delta x (k - 8) / (8 x R_total)
 
-At typ, R_total = 0.2 V / 123.02 uA = 1625.7 Ohm, so error(1) = 0.2 x 0.242 x (-7) / (8 x 1625.7) = -26.05 uV, and error(15) = +26.05 uV. T01 sits low and T15 high, and the worst error falls at the end taps. The bench reads 26.053 uV.
+At typ, R_total = 0.2 V / 123.02 uA = 1625.7 Ohm, so error(1) = 0.2 x 0.242 x (-7) / (8 x 1625.7) = -26.05 uV, and error(15) = +26.05 uV. T01 sits low and T15 high, and the worst error falls at these two taps. The bench reads 26.053 uV.
 
 `runs/ladder/taps.py` solves the same netlist by nodal analysis. It reads the segments and the 32 wiring resistors on the ladder's current path from the extracted netlist, and gives each segment the kit model's resistance from its equations (resistors_mod.lib, rppd with the r3_cmc model): rsh x l / (w + 0.012 um) x (1 + tc1 dT + tc2 dT^2) for the body, and two heads of (35 - 4.5 postsim) Ohm um / w x (1 + tc1rc dT), with rsh from cornerRES.lib (260, 286 and 234 Ohm/sq). The extracted netlist sets postsim = 1, which takes 0.9 Ohm off each segment's heads because the wiring is extracted. `runs/ladder/rppd.sp` simulates one segment alone, and ngspice gives 100.488, 109.296 and 92.213 Ohm on the schematic, and 99.588, 108.339 and 91.396 Ohm with postsim = 1, equal to the formula within 0.001 Ohm.
 
@@ -63,7 +63,7 @@ At typ, R_total = 0.2 V / 123.02 uA = 1625.7 Ohm, so error(1) = 0.2 x 0.242 x (-
 | slow_cold | 109.295 Ohm | 108.338 Ohm | 23.984 uV | 23.987 uV | 113.267 | 113.27 |
 | fast_hot | 92.212 Ohm | 91.396 Ohm | 28.334 uV | 28.337 uV | 133.809 | 133.81 |
 
-The nodal solution agrees with the bench within 4 nV of tap error and 0.01 uA of current at every corner.
+The nodal solution agrees with the bench within 4 nV of tap error and 0.01 uA of current at every corner, and it finds the worst error at T01 or T15 at every corner.
 
 ### Current
 
@@ -95,13 +95,13 @@ The body is 93.5 Ohm of the 101.6 Ohm that the bench reads, so one segment has a
 | run | wall s | core-s |
 | --- | --- | --- |
 | `signoff sim signoff/flash4.toml ladder -j 3`, three corners | 2.49 | 3.48 |
-| the same at one corner with `-j 1` (typ, slow_cold, fast_hot) | 2.45 to 2.66 | 2.84 to 3.16 |
+| `signoff sim signoff/flash4.toml ladder --corner CORNER -j 1`, each corner alone | 2.45 to 2.66 | 2.84 to 3.16 |
 | `ngspice -b run.sp` of the bench's run deck alone, each corner | 0.15 to 0.16 | 0.15 |
 
-Most of a `signoff sim` goes to its own extraction of the ladder and its setup. The three ngspice runs of the bench take about 0.5 core-s.
+Most of a `signoff sim` is spent outside ngspice, on its own extraction of the ladder and its setup. The three ngspice runs of the bench take about 0.5 core-s.
 
 ## Not run
 
-- The spec group of `signoff run signoff/flash4.toml` (which also runs the offset bench) and the whole sign-off run. The row was judged through `signoff sim` only.
+- The whole sign-off run of either configuration. The ladder was judged in drc, lvs, pex, rebuilt and spec only.
 - The ladder faults, which wait for the converter top.
 - A Monte Carlo of the ladder.
