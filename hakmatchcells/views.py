@@ -41,6 +41,21 @@ class Device:
     params: dict = field(default_factory=dict)
 
 
+def device_props(device):
+    kind = KIT_DEVICES[device.kind]
+    return ' '.join((f'name={device.name}',) + kind['props'] + tuple(f'{k}={v}' for k, v in device.params.items()))
+
+
+def schematic_head(ports, note):
+    """The opening lines of a generated schematic: the note and one pin for each port."""
+    lines = [XSCHEM_VERSION, 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+    if note:
+        lines.append(f'T {{{note}}} -200 -300 0 0 0.3 0.3 {{}}')
+    for i, port in enumerate(ports):
+        lines.append(f'C {{iopin.sym}} -200 {-200 + 40 * i} 0 0 {{name=p{i + 1} lab={port}}}')
+    return lines
+
+
 @dataclass
 class Netlist:
     name: str
@@ -62,18 +77,12 @@ class Netlist:
 
     def schematic(self):
         """xschem schematic: devices on a grid, every pin joined by net labels."""
-        lines = [XSCHEM_VERSION, 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
-        if self.note:
-            lines.append(f'T {{{self.note}}} -200 -300 0 0 0.3 0.3 {{}}')
-        for i, port in enumerate(self.ports):
-            lines.append(f'C {{iopin.sym}} -200 {-200 + 40 * i} 0 0 {{name=p{i + 1} lab={port}}}')
+        lines = schematic_head(self.ports, self.note)
         per_row = 6
         for i, device in enumerate(self.devices):
             kind = KIT_DEVICES[device.kind]
             x, y = 200 * (i % per_row), 200 * (i // per_row)
-            props = ' '.join((f'name={device.name}',) + kind['props']
-                             + tuple(f'{k}={v}' for k, v in device.params.items()))
-            lines.append(f'C {{{kind["symbol"]}}} {x} {y} 0 0 {{{props}}}')
+            lines.append(f'C {{{kind["symbol"]}}} {x} {y} 0 0 {{{device_props(device)}}}')
             for pin, dx, dy in kind['pins']:
                 flip = 1 if dx < 0 else 0
                 lines.append(f'C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} '
@@ -137,18 +146,12 @@ class Block:
     note: str = ''
 
     def schematic(self):
-        lines = [XSCHEM_VERSION, 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
-        if self.note:
-            lines.append(f'T {{{self.note}}} -200 -300 0 0 0.3 0.3 {{}}')
-        for i, port in enumerate(self.ports):
-            lines.append(f'C {{iopin.sym}} -200 {-200 + 40 * i} 0 0 {{name=p{i + 1} lab={port}}}')
+        lines = schematic_head(self.ports, self.note)
         y = -200
         for part in self.instances:
             if isinstance(part, Device):
                 kind = KIT_DEVICES[part.kind]
-                symbol, nets, pins = kind['symbol'], part.pins, kind['pins']
-                props = ' '.join((f'name={part.name}',) + kind['props']
-                                 + tuple(f'{k}={v}' for k, v in part.params.items()))
+                symbol, nets, pins, props = kind['symbol'], part.pins, kind['pins'], device_props(part)
             else:
                 symbol, nets, pins = os.path.basename(part.symbol), part.nets, part.pins()
                 props = f'name={part.name}'

@@ -1,0 +1,71 @@
+import re
+import subprocess
+
+import pytest
+
+import netlisting
+
+SEGMENT = 100.0
+
+
+@pytest.fixture(scope='module')
+def bench(tmp_path_factory):
+    """The control block of the committed testbench, netlisted by xschem, without the ladder."""
+    folder = tmp_path_factory.mktemp('bench')
+    text, _ = netlisting.xschem('tb_ladder', folder)
+    return re.sub(r'(?ms)^\.subckt ladder .*?^\.ends\s*$', '', text)
+
+
+def stand_in(ohms):
+    """A ladder of 16 plain resistors, segment i between taps i and i + 1."""
+    taps = ' '.join(f'T{i:02d}' for i in range(17))
+    lines = [f'.subckt ladder {taps} VSS']
+    lines += [f'R{i} T{i:02d} T{i + 1:02d} {ohm}' for i, ohm in enumerate(ohms)]
+    return '\n'.join(lines + ['.ends ladder']) + '\n'
+
+
+def figures(bench, tmp_path, ohms):
+    deck = tmp_path / 'deck.spice'
+    deck.write_text(bench.replace('\n.end', '\n' + stand_in(ohms) + '\n.end'))
+    result = subprocess.run(['ngspice', '-b', str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(re.findall(r'^(\w+) = (\S+)$', result.stdout, re.M))
+    return {name: float(value) for name, value in found.items()}, result
+
+
+def tap_error_uv(ohms, k):
+    """Error of tap k against the ideal division, worked from the divider formula."""
+    return 0.2 * (sum(ohms[:k]) / sum(ohms) - k / 16) * 1e6
+
+
+def ladder(**changed):
+    ohms = [SEGMENT] * 16
+    for name, ohm in changed.items():
+        ohms[int(name[1:])] = ohm
+    return ohms
+
+
+def test_an_even_ladder_has_no_tap_error(bench, tmp_path):
+    found, _ = figures(bench, tmp_path, ladder())
+    assert found['tap_error_uv'] == pytest.approx(0.0, abs=1e-3)
+    assert found['ladder_ua'] == pytest.approx(0.2 / (16 * SEGMENT) * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize('ohms, tap', [
+    (ladder(s02=101.0, s13=102.0), 13),      # the larger error lies at the later tap
+    (ladder(s02=102.0, s13=101.0), 3),       # and at the earlier one
+])
+def test_the_largest_tap_error_wins_in_either_order(bench, tmp_path, ohms, tap):
+    found, _ = figures(bench, tmp_path, ohms)
+    worst = max(abs(tap_error_uv(ohms, k)) for k in range(1, 16))
+    assert worst == pytest.approx(abs(tap_error_uv(ohms, tap)))
+    assert found['tap_error_uv'] == pytest.approx(worst, rel=1e-4)
+
+
+@pytest.mark.parametrize('ohm', [102.14, 97.865])
+def test_one_segment_off_by_a_known_amount_moves_its_tap_past_250_uv(bench, tmp_path, ohm):
+    # segment 0 alone off by delta moves tap k by delta (0.2 V - k 12.5 mV) / (1600 Ohm + delta), most at
+    # tap 1: 2.14 Ohm gives 250.44 uV and -2.135 Ohm 250.53 uV
+    ohms = ladder(s00=ohm)
+    found, _ = figures(bench, tmp_path, ohms)
+    assert found['tap_error_uv'] == pytest.approx(abs(tap_error_uv(ohms, 1)), rel=1e-4)
+    assert 250.0 < found['tap_error_uv'] < 251.0
