@@ -38,6 +38,7 @@ C {lab_pin.sym} 500 70 0 0 {name=l21 lab=hold2}
 C {lab_pin.sym} 500 130 0 0 {name=l22 lab=out2}
 C {code_shown.sym} -300 250 0 0 {name=BENCH only_toplevel=true value="
 .control
+set num_threads=1
 dc Iref 19.8u 20.2u 0.2u
 let ratio = 2
 let error_pct = (i(Vout1)[1] / (ratio * i(Vref)[1]) - 1) * 100

@@ -33,6 +33,7 @@ C {lab_pin.sym} 200 120 0 0 {name=l17 lab=e}
 C {lab_pin.sym} 200 180 0 0 {name=l18 lab=0}
 C {code_shown.sym} -300 250 0 0 {name=BENCH only_toplevel=true value="
 .control
+set num_threads=1
 dc Vd -30m 30m 0.25m
 let balance = i(Vca) - i(Vcb)
 meas dc offset_v when balance=0

@@ -22,6 +22,7 @@ C {lab_pin.sym} 300 120 0 0 {name=l8 lab=0}
 C {lab_pin.sym} 300 180 0 0 {name=l9 lab=pb}
 C {code_shown.sym} -300 250 0 0 {name=BENCH only_toplevel=true value="
 .control
+set num_threads=1
 op
 let current = 40e-6
 let r3 = (v(pa) - v(xdut.net_8_n0_43)) / current

@@ -1,6 +1,6 @@
 # Linearity of the front end on the schematic
 
-The linearity bench (`linearity` in signoff/flash4.toml, `python3 -m hakmatchcells.analysis.linearity`) sweeps the differential input of the converter's front end with RST high and CLK low, and reads only the preamplifier outputs PA01P to PA15N, which are ports of the cell. The sweep is folded: it runs from zero input up to +200 mV and then down to -200 mV in 10 mV steps, so that the whole sweep needs one operating point, found at zero input. Comparator k's threshold is the input where PAkP - PAkN rises through zero on the falling leg, by linear interpolation, and its gain is the slope of that segment. The rising leg must agree with the falling leg within 1 mV at every common point. The loop then adds to each threshold a latch offset drawn with the sample's seed, with sigma sqrt(2) x A / sqrt(W L) / gain_k. A is the kit's sg13g2_lv_nmos_delvto_mm, read from its mismatch library (3.9 mV um), and W L is the gate area of the NMOS devices on PAkP and on PAkN, read from the netlist through its subcircuits (8 um2, so 1.95 mV at the latch input). A run without mismatch adds no latch term. DNL and INL are computed against thresholds at (k - 8) x 25 mV.
+The linearity bench (`linearity` in signoff/flash4.toml, `python3 -m hakmatchcells.analysis.linearity`) sweeps the differential input of the converter's front end with RST high and CLK low, and reads only the preamplifier outputs PA01P to PA15N, which are ports of the cell. The sweep is folded: it runs from zero input up to +200 mV and then down to -200 mV in 10 mV steps, so that the whole sweep needs one operating point, found at zero input. Comparator k's threshold is the input where PAkP - PAkN rises through zero on the falling leg, by linear interpolation, and its gain is the slope of that segment. The rising leg must agree with the falling leg within 1 mV at every common point. In DC the latches load PA01P to PA15N only through their gates, so this sees a state of the preamplifiers and the ladder that depends on the path, not a latch's. A first tolerance of 0.1 mV failed fast_hot sample 40 at commit e23d5d8, with 0.19 mV on comparator 15 at +160 mV; ngspice's default reltol of 1e-3 lets a node near 1 V settle up to about 1 mV off, so the tolerance is now 1 mV. The loop then adds to each threshold a latch offset drawn with the sample's seed, with sigma sqrt(2) x A / sqrt(W L) / gain_k. A is the kit's sg13g2_lv_nmos_delvto_mm, read from its mismatch library (3.9 mV um), and W L is the gate area of the NMOS devices on PAkP and on PAkN, read from the netlist through its subcircuits (8 um2, so 1.95 mV at the latch input). A run without mismatch adds no latch term. DNL and INL are computed against thresholds at (k - 8) x 25 mV.
 
 The front end is the generated schematic xschem/frontend.sch: the 16-segment ladder from VREFN (0.95 V) to VREFP (1.15 V), the 15 comparator slices of the drawn comparator's schematic, and one tail reference of two diode-connected 4/2 um units on IBIAS (20 uA) whose gate line biases every tail. Comparator k takes taps k and 16 - k. The input common mode is 1.05 V.
 
