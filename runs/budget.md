@@ -27,7 +27,7 @@ CI for that state (`make`, then `make ci`, which builds again, runs the own chec
 
 `signoff run signoff/flash4.toml` at commit cbf289f, run alone on the same machine, took 266 s wall and 1921 core-s (32.0 core-minutes). Its DRC, LVS and extraction of the comparator and the latch take about 10 s wall. The rest is the offset bench, 123 runs (40 samples and one run without mismatch at each of three corners), and the fault latch_feeds_unshielded (a copy, `make views netlists` and the 3 runs of its row, 23 s wall). One offset run costs about 15 core-s on the extracted comparator with the default solver: four operating points and six transients of 4 ns with a 20 ps step and a largest step of 100 ps. In single runs of one sample at typ on the shared machine, the 100 ps largest step took 9.4 core-s and KLU with it 7.4, against 12.2 with neither, but repeated runs of one deck spread from 7.5 to 12.9 core-s there, so these savings are rough. KLU failed the transient operating point of one fast_hot sample of an earlier latch where the default solver converged, so the bench keeps the default solver. The plan's 12 core-minutes for this bench assumed 6 s a run, and the measured cost is about 2.5 times that.
 
-CI for the state of commit 68aff11, `.ci/run` on a clean clone with an empty HOME, took 339 s wall and 2157 core-s (36 core-minutes) on this machine: pytest (449 tests), the own checks, the primitives configuration and the flash4 configuration with the offset bench and its fault, and the offset analysis. On 2 cores that is about 18 minutes. In a fresh clone at the same commit, `make views netlists` took 8.0 core-s, `make check` 8.8 and pytest 23.3 core-s (0.7 core-minutes together).
+CI for the state of commit 68aff11, `.ci/run` on a clean clone with an empty HOME, took 339 s wall and 2157 core-s (36 core-minutes) on this machine: pytest (449 tests), the own checks, the primitives configuration and the flash4 configuration with the offset bench and its fault, and the offset analysis. On 2 cores that is about 18 minutes. In a fresh clone at the same commit, `make views netlists` took 8.0 core-s, `make check` 8.8 and pytest 23.3 core-s (0.7 core-minutes together). At commit 6dff906, with the ladder (drc, lvs, pex and its bench at three corners) and 521 tests, the same took 316 s wall and 2010 core-s (34 core-minutes). The linearity bench does not run in CI yet, because the converter top that it sweeps has no schematic.
 
 ## Stand-in with the drawn comparator's slice
 
