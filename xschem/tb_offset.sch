@@ -29,12 +29,28 @@ C {lab_pin.sym} 400 -220 0 0 {name=l17 lab=0}
 C {vsource.sym} 500 -250 0 0 {name=Vrefn value="1.1375" savecurrent=false}
 C {lab_pin.sym} 500 -280 0 0 {name=l18 lab=vrefn}
 C {lab_pin.sym} 500 -220 0 0 {name=l19 lab=0}
-C {vsource.sym} 600 -250 0 0 {name=Vinp value="\{1.05 + vd / 2\}" savecurrent=false}
+C {vsource.sym} 600 -250 0 0 {name=Vinp value=0 savecurrent=false}
 C {lab_pin.sym} 600 -280 0 0 {name=l20 lab=vinp}
-C {lab_pin.sym} 600 -220 0 0 {name=l21 lab=0}
-C {vsource.sym} 700 -250 0 0 {name=Vinn value="\{1.05 - vd / 2\}" savecurrent=false}
+C {lab_pin.sym} 600 -220 0 0 {name=l21 lab=vinpx}
+C {vsource.sym} 700 -250 0 0 {name=Vinn value=0 savecurrent=false}
 C {lab_pin.sym} 700 -280 0 0 {name=l22 lab=vinn}
-C {lab_pin.sym} 700 -220 0 0 {name=l23 lab=0}
+C {lab_pin.sym} 700 -220 0 0 {name=l23 lab=vinnx}
+C {vcvs.sym} 600 -120 0 0 {name=Einp value=0.5}
+C {lab_pin.sym} 600 -150 0 0 {name=l38 lab=vinpx}
+C {lab_pin.sym} 600 -90 0 0 {name=l39 lab=cm}
+C {lab_pin.sym} 560 -140 0 0 {name=l40 lab=vd}
+C {lab_pin.sym} 560 -100 0 0 {name=l41 lab=0}
+C {vcvs.sym} 700 -120 0 0 {name=Einn value=-0.5}
+C {lab_pin.sym} 700 -150 0 0 {name=l42 lab=vinnx}
+C {lab_pin.sym} 700 -90 0 0 {name=l43 lab=cm}
+C {lab_pin.sym} 660 -140 0 0 {name=l44 lab=vd}
+C {lab_pin.sym} 660 -100 0 0 {name=l45 lab=0}
+C {vsource.sym} 800 -250 0 0 {name=Vd value="\{vd\}" savecurrent=false}
+C {lab_pin.sym} 800 -280 0 0 {name=l46 lab=vd}
+C {lab_pin.sym} 800 -220 0 0 {name=l47 lab=0}
+C {vsource.sym} 900 -250 0 0 {name=Vcm value=1.05 savecurrent=false}
+C {lab_pin.sym} 900 -280 0 0 {name=l48 lab=cm}
+C {lab_pin.sym} 900 -220 0 0 {name=l49 lab=0}
 C {vsource.sym} 300 250 0 0 {name=Vclk value="pulse(0 \{vdd\} 1.5n 50p 50p 2.45n 5n)" savecurrent=false}
 C {lab_pin.sym} 300 220 0 0 {name=l24 lab=clk}
 C {lab_pin.sym} 300 280 0 0 {name=l25 lab=0}
@@ -56,6 +72,17 @@ C {lab_pin.sym} -80 -120 0 0 {name=l36 lab=0}
 C {lab_pin.sym} -80 -150 0 0 {name=l37 lab=0}
 C {code_shown.sym} -400 400 0 0 {name=BENCH only_toplevel=true value="
 .param vd=-0.175
+
+* OPERATING POINTS
+* from nothing, about one operating point in several hundred failed at fast_hot with the mismatch
+* libraries, depending on the order of the extracted netlist's nodes; gmin stepping, source
+* stepping and the transient operating point all failed, and the nodes ended as NaN. Every
+* operating point therefore goes straight to gmin stepping, from a first guess of the bias line;
+* neither moves a solution, and together they let every failed one that was tried converge. The
+* outputs get no guess, so that a comparator whose PAP or PAN floats still stops the run
+.options noopiter
+.nodeset v(vbn)=0.6
+
 .control
 set num_threads=1
 
@@ -82,19 +109,25 @@ set gain = \"$&gain\"
 let crossing = $threshold - $d0 / $gain
 set crossing = \"$&crossing\"
 
-* FULL STEERING at both ends of the input range
-alterparam vd = 0.2
-reset
-op
-let ib_full = -i(Vinp)
+* FULL STEERING at both ends of the input range, each reached by a DC sweep from the threshold:
+* an operating point solved from nothing at full steering failed in about one sample of a hundred
+* at typ, depending on the order of the extracted netlist's nodes. The sweeps run at a reltol of
+* 1e-5, which brings the last point of a plain circuit within 0.01 mV of its solution. At slow_cold
+* the extracted comparator's last point still lies up to 3 mV of collector-base bias and several
+* times in base current from the solution in some samples, so vbc_max_v and ib_rise_pct of single
+* samples there are rough; without mismatch they equal the solution's
+option reltol=1e-5
+dc Vd $threshold 0.2 25m
+let last = length(v(pap)) - 1
+let ib_full = -i(Vinp)[last]
 set ib_full = \"$&ib_full\"
-let vbc = max($vbc, max(max(v(vinp) - v(pan), v(vrefn) - v(pan)), max(v(vrefp) - v(pap), v(vinn) - v(pap))))
+let vbc = max($vbc, max(max(v(vinp)[last] - v(pan)[last], v(vrefn)[last] - v(pan)[last]), max(v(vrefp)[last] - v(pap)[last], v(vinn)[last] - v(pap)[last])))
 set vbc = \"$&vbc\"
-alterparam vd = -0.2
-reset
-op
-let vbc = max($vbc, max(max(v(vinp) - v(pan), v(vrefn) - v(pan)), max(v(vrefp) - v(pap), v(vinn) - v(pap))))
+dc Vd $threshold -0.2 -25m
+let last = length(v(pap)) - 1
+let vbc = max($vbc, max(max(v(vinp)[last] - v(pan)[last], v(vrefn)[last] - v(pan)[last]), max(v(vrefp)[last] - v(pap)[last], v(vinn)[last] - v(pap)[last])))
 set vbc = \"$&vbc\"
+option reltol=1e-3
 
 * BISECTION, one clock per step around the preamplifier crossing
 let low = $crossing - 8m
