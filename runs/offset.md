@@ -64,6 +64,12 @@ Both comparisons pass at every corner. They are close enough to catch a factor o
 
 The fault latch_feeds_unshielded was caught: with the old input routes, comparator_offset_systematic fails.
 
+## Convergence
+
+`.ci/run` at commit 0877713 voided typ sample 35: its operating point at full steering (+200 mV), solved from nothing after `alterparam` and `reset`, failed in gmin stepping, source stepping and the transient operating point, and the same sample had passed in the run before it at commit 6dff906. signoff's extraction numbers the pieces of a net differently from run to run, and that order decides whether such an operating point converges. Runs of `signoff sim signoff/flash4.toml offset --samples 40` with intermediate settings of the bench also voided fast_hot samples 2 and 20, each at the transient operating point of one bisection step, and sample 2 passed again with another extraction. Operating points alone, with the extracted netlist's device lines put in other orders, failed at full steering at typ in about one sample of a hundred and near the threshold at fast_hot in about one of several hundred. That study ran outside the repository, and its script is not kept.
+
+From commit 2d26a20 the bench reaches both ends of the range by a DC sweep from the threshold in 25 mV steps at a reltol of 1e-5, and every operating point goes straight to gmin stepping (`noopiter`) from a guess of 0.6 V on VBN. PAP and PAN get no guess, so a comparator whose output floats still voids the run (tests/test_offset_bench.py). Three runs with these settings (`signoff sim signoff/flash4.toml offset --samples 40 -j 8`, each with its own extraction) converged in all 123 runs each, and took 1658, 1825 and 1784 core-s. Sample by sample against the `.ci/run` of commit 6dff906, offset_mv, preamp_mv, gain and tails_ua are the same to the printed digit at every corner, and so is every figure of the runs without mismatch. At slow_cold the sweep's last point lies up to 3.1 mV of vbc_max_v and several times in base current (ib_rise_pct) from the operating point solved from nothing in a few samples of each run, so those two figures of single slow_cold samples are rough. No row judges them on samples: comparator_vbc is judged without mismatch, where the figure is unchanged. The rest of the failures is the bench's many operating points, about nine a run, which the plan's continuous transient with one operating point (Verification, CI budget, cut 3) would remove.
+
 ## Cost
 
 One run of the bench costs about 15 core-s on the extracted comparator, and the 123 runs of a signoff run about 31 core-minutes (runs/budget.md).
