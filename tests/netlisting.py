@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -15,3 +16,18 @@ def xschem(name, folder, subcircuit=False):
     subprocess.run(command + ['-o', str(folder), f'{name}.sch'], cwd=os.path.join(ROOT, 'xschem'),
                    env=dict(os.environ, HOME=str(home), PDK='ihp-sg13g2'), check=True, capture_output=True)
     return (folder / f'{name}.spice').read_text(), log.read_text()
+
+
+def bench_without(name, folder, subckt):
+    """The committed testbench NAME netlisted by xschem, with the subcircuit that a test replaces taken out."""
+    text, _ = xschem(name, folder)
+    return re.sub(rf'(?ms)^\.subckt {subckt} .*?^\.ends\s*$', '', text)
+
+
+def run_with(bench, folder, stand_in):
+    """Run the bench with a stand-in subcircuit in ngspice; returns its printed figures and the run."""
+    deck = folder / 'deck.spice'
+    deck.write_text(bench.replace('\n.end', '\n' + stand_in + '\n.end'))
+    result = subprocess.run(['ngspice', '-b', str(deck)], cwd=folder, capture_output=True, text=True)
+    found = dict(re.findall(r'^(\w+) = (\S+)$', result.stdout, re.M))
+    return {name: float(value) for name, value in found.items()}, result

@@ -1,6 +1,3 @@
-import re
-import subprocess
-
 import pytest
 
 import netlisting
@@ -11,9 +8,7 @@ SEGMENT = 100.0
 @pytest.fixture(scope='module')
 def bench(tmp_path_factory):
     """The control block of the committed testbench, netlisted by xschem, without the ladder."""
-    folder = tmp_path_factory.mktemp('bench')
-    text, _ = netlisting.xschem('tb_ladder', folder)
-    return re.sub(r'(?ms)^\.subckt ladder .*?^\.ends\s*$', '', text)
+    return netlisting.bench_without('tb_ladder', tmp_path_factory.mktemp('bench'), 'ladder')
 
 
 def stand_in(ohms):
@@ -25,11 +20,7 @@ def stand_in(ohms):
 
 
 def figures(bench, tmp_path, ohms):
-    deck = tmp_path / 'deck.spice'
-    deck.write_text(bench.replace('\n.end', '\n' + stand_in(ohms) + '\n.end'))
-    result = subprocess.run(['ngspice', '-b', str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    found = dict(re.findall(r'^(\w+) = (\S+)$', result.stdout, re.M))
-    return {name: float(value) for name, value in found.items()}, result
+    return netlisting.run_with(bench, tmp_path, stand_in(ohms))
 
 
 def tap_error_uv(ohms, k):

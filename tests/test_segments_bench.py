@@ -1,6 +1,3 @@
-import re
-import subprocess
-
 import pytest
 
 import netlisting
@@ -19,17 +16,11 @@ R5 net_12_n0_43 MB {r5}
 @pytest.fixture(scope='module')
 def bench(tmp_path_factory):
     """The control block of the committed testbench, netlisted by xschem, without the array."""
-    folder = tmp_path_factory.mktemp('bench')
-    text, _ = netlisting.xschem('tb_segments', folder)
-    return re.sub(r'(?ms)^\.subckt rppd_array.*?^\.ends\s*$', '', text)
+    return netlisting.bench_without('tb_segments', tmp_path_factory.mktemp('bench'), 'rppd_array')
 
 
 def figures(bench, tmp_path, stand_in):
-    deck = tmp_path / 'deck.spice'
-    deck.write_text(bench.replace('\n.end', '\n' + stand_in + '\n.end'))
-    result = subprocess.run(['ngspice', '-b', str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    found = dict(re.findall(r'^(\w+) = (\S+)$', result.stdout, re.M))
-    return {name: float(value) for name, value in found.items()}, result
+    return netlisting.run_with(bench, tmp_path, stand_in)
 
 
 @pytest.mark.parametrize('ohms, worst, error', [
