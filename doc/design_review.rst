@@ -146,10 +146,12 @@ Cases from the second review
    * - 1
      - Offset bisection with alterparam redraws the kit's mismatch at every reset, so each step
        tests another comparator and the sigma reads low (about 3.3 mV for a true 5 mV).
-     - ``runs/alterparam_redraw.md``: in ngspice 45 with the kit's HBT mismatch library and a
+     - ``runs/alterparam/README.md``: in ngspice 45 with the kit's HBT mismatch library and a
        fixed seed, one npn13G2 gave the same collector current before and after two
        alterparam-and-reset steps, while another seed gave a different current. The draw does not
        change between steps in this setup. The pair bench uses one DC sweep, so it is not exposed.
-       The offset bench must still show it for its own deck, with a test that device parameters
-       agree at the first and last step.
-     - pending: ``hakmatchcells:row:offset_alter``
+       The offset bench shows it for its own deck: it solves the operating point at the threshold
+       again after the last bisection step, and the own row ``offset_one_draw`` holds the change
+       of the preamplifier output between the first and the last operating point within 1 uV for
+       40 samples at every corner.
+     - covered by the own row ``offset_one_draw``

@@ -312,12 +312,20 @@ def behavioural_cell(tmp_path):
     header = tmp_path / 'header.spice'
     header.write_text(f'* typ\n.lib {models}/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n')
     return {'SIGNOFF_DIR': str(tmp_path), 'SIGNOFF_HEADER': str(header), 'SIGNOFF_NETLIST': str(netlist),
-            'PDK_ROOT': os.path.dirname(KIT)}
+            'SIGNOFF_CORNER': 'typ', 'PDK_ROOT': os.path.dirname(KIT)}
+
+
+def factor_file(tmp_path, lines=('# run: a test table', 'corner,factor', 'typ,1.0', 'slow_cold,1.2',
+                                  'fast_hot,1.5')):
+    path = tmp_path / 'factors.csv'
+    path.write_text('\n'.join(lines) + '\n')
+    return str(path)
 
 
 @pytest.mark.skipif(not shutil.which('ngspice'), reason='ngspice is not installed')
 def test_the_bench_finds_known_thresholds_through_ngspice(tmp_path):
-    lines = linearity.run('frontend', linearity.STEP, dict(behavioural_cell(tmp_path), SIGNOFF_SEED=''))
+    lines = linearity.run('frontend', linearity.STEP, dict(behavioural_cell(tmp_path), SIGNOFF_SEED=''),
+                          factor_file(tmp_path))
     figures = dict(line.split(' = ') for line in lines)
     found = [float(figures[f't{k:02d}']) * 1e-3 for k in range(1, 16)]
     assert found == pytest.approx(BEHAVIOURAL_THRESHOLDS, abs=2e-7)
@@ -329,8 +337,9 @@ def test_the_bench_finds_known_thresholds_through_ngspice(tmp_path):
 @pytest.mark.skipif(not shutil.which('ngspice'), reason='ngspice is not installed')
 def test_the_bench_adds_the_same_latch_term_for_the_same_seed(tmp_path):
     environment = dict(behavioural_cell(tmp_path), SIGNOFF_SEED='5')
-    first = linearity.run('frontend', linearity.STEP, environment)
-    assert linearity.run('frontend', linearity.STEP, environment) == first
+    factors = factor_file(tmp_path)
+    first = linearity.run('frontend', linearity.STEP, environment, factors)
+    assert linearity.run('frontend', linearity.STEP, environment, factors) == first
     found = [float(line.split(' = ')[1]) * 1e-3 for line in first if line.startswith('t')]
     assert found != pytest.approx(BEHAVIOURAL_THRESHOLDS, abs=1e-5)
 
@@ -345,7 +354,81 @@ def test_a_simulation_that_fails_fails_the_bench(tmp_path):
     environment = dict(behavioural_cell(tmp_path), SIGNOFF_SEED='')
     environment['SIGNOFF_HEADER'] = str(tmp_path / 'no_header.spice')
     with pytest.raises(linearity.LinearityError, match='ngspice'):
-        linearity.run('frontend', linearity.STEP, environment)
+        linearity.run('frontend', linearity.STEP, environment, factor_file(tmp_path))
+
+
+# LATCH FACTORS
+@pytest.mark.parametrize('corner, factor', [('typ', 1.0), ('slow_cold', 1.2), ('fast_hot', 1.5)])
+def test_each_corner_takes_its_own_factor(corner, factor, tmp_path):
+    assert linearity.latch_factor(factor_file(tmp_path), corner) == factor
+
+
+def test_the_factor_scales_the_latch_sigma():
+    # 1.95 mV of the drawn input pair, times 1.5
+    assert linearity.latch_sigmas([8.0], 3.9, 1.5) == pytest.approx([2.925e-3], rel=1e-3)
+
+
+def test_a_missing_corner_fails(tmp_path):
+    path = factor_file(tmp_path, ('# run: a test table', 'corner,factor', 'typ,1.0', 'slow_cold,1.2'))
+    with pytest.raises(linearity.LinearityError, match="corner 'fast_hot'"):
+        linearity.latch_factor(path, 'fast_hot')
+
+
+def test_a_missing_factor_file_fails(tmp_path):
+    with pytest.raises(linearity.LinearityError, match='no latch factors'):
+        linearity.latch_factor(str(tmp_path / 'none.csv'), 'typ')
+
+
+def test_a_factor_file_that_names_no_run_fails(tmp_path):
+    path = factor_file(tmp_path, ('corner,factor', 'typ,1.0'))
+    with pytest.raises(linearity.LinearityError, match='names the run'):
+        linearity.latch_factor(path, 'typ')
+
+
+@pytest.mark.parametrize('row', ['typ,one', 'typ', 'typ,1.0,2.0', 'typ,0', 'typ,-1.1', 'typ,nan'])
+def test_a_garbled_factor_fails(row, tmp_path):
+    path = factor_file(tmp_path, ('# run: a test table', 'corner,factor', row))
+    with pytest.raises(linearity.LinearityError, match='line'):
+        linearity.latch_factor(path, 'typ')
+
+
+def test_a_corner_given_twice_fails(tmp_path):
+    path = factor_file(tmp_path, ('# run: a test table', 'corner,factor', 'typ,1.0', 'typ,1.1'))
+    with pytest.raises(linearity.LinearityError, match='unusable'):
+        linearity.latch_factor(path, 'typ')
+
+
+def test_a_table_without_its_header_fails(tmp_path):
+    path = factor_file(tmp_path, ('# run: a test table', 'typ,1.0'))
+    with pytest.raises(linearity.LinearityError, match='not a latch factor table'):
+        linearity.latch_factor(path, 'typ')
+
+
+def test_the_bench_fails_without_a_corner(tmp_path):
+    environment = dict(behavioural_cell(tmp_path), SIGNOFF_SEED='')
+    del environment['SIGNOFF_CORNER']
+    with pytest.raises(linearity.LinearityError, match='SIGNOFF_CORNER'):
+        linearity.run('frontend', linearity.STEP, environment, factor_file(tmp_path))
+
+
+@pytest.mark.skipif(not shutil.which('ngspice'), reason='ngspice is not installed')
+def test_the_bench_fails_at_a_corner_without_a_factor(tmp_path):
+    environment = dict(behavioural_cell(tmp_path), SIGNOFF_SEED='5', SIGNOFF_CORNER='nocorner')
+    with pytest.raises(linearity.LinearityError, match='nocorner'):
+        linearity.run('frontend', linearity.STEP, environment, factor_file(tmp_path))
+
+
+@pytest.mark.skipif(not shutil.which('ngspice'), reason='ngspice is not installed')
+def test_the_bench_scales_its_latch_term_by_the_corner_factor(tmp_path):
+    # the same seed and draw at two corners whose factors are 1.0 and 1.5
+    factors = factor_file(tmp_path)
+    shifts = {}
+    for corner in ('typ', 'fast_hot'):
+        environment = dict(behavioural_cell(tmp_path), SIGNOFF_SEED='5', SIGNOFF_CORNER=corner)
+        lines = linearity.run('frontend', linearity.STEP, environment, factors)
+        found = [float(line.split(' = ')[1]) * 1e-3 for line in lines if line.startswith('t')]
+        shifts[corner] = [t - b for t, b in zip(found, BEHAVIOURAL_THRESHOLDS)]
+    assert shifts['fast_hot'] == pytest.approx([1.5 * s for s in shifts['typ']], rel=1e-3, abs=1e-6)
 
 
 # STEP CHECK

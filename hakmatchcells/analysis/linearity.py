@@ -27,6 +27,7 @@ IBIAS = 20e-6
 INPUTS = {'VINP', 'VINN', 'VREFP', 'VREFN', 'IBIAS', 'CLK', 'RST', 'VDD', 'VSS'}
 OBSERVED = re.compile(r'(Q\d\d|PA\d\d[PN]|T\d\d|TM1|D\d)')   # outputs and test points, left open
 LATCH_DEVICE = 'sg13_lv_nmos'
+FACTORS = os.path.join(os.path.dirname(__file__), 'latch_factors.csv')
 
 
 class LinearityError(Exception):
@@ -190,9 +191,35 @@ def latch_areas(text, cell, comparators=COMPARATORS):
     return found
 
 
-def latch_sigmas(areas, coefficient_mv_um):
-    """Offset sigma at each latch input in V: sqrt(2) A / sqrt(W L) for the input pair."""
-    return [math.sqrt(2) * coefficient_mv_um / math.sqrt(area) * 1e-3 for area in areas]
+def latch_sigmas(areas, coefficient_mv_um, factor=1.0):
+    """Offset sigma at each latch input in V: sqrt(2) A / sqrt(W L) for the input pair, times the corner's factor."""
+    return [factor * math.sqrt(2) * coefficient_mv_um / math.sqrt(area) * 1e-3 for area in areas]
+
+
+def latch_factor(path, corner):
+    """The corner's measured latch offset over the input-pair model, from a factor file that names its run."""
+    if not os.path.isfile(path):
+        raise LinearityError(f'{path}: no latch factors')
+    with open(path) as table:
+        lines = [line.strip() for line in table if line.strip()]
+    if not any(re.match(r'# run: \S', line) for line in lines):
+        raise LinearityError(f'{path}: no "# run:" line names the run that measured the factors')
+    rows = [line for line in lines if not line.startswith('#')]
+    if not rows or rows[0] != 'corner,factor':
+        raise LinearityError(f'{path}: not a latch factor table')
+    factors = {}
+    for row in rows[1:]:
+        fields = row.split(',')
+        try:
+            name, value = fields[0], float(fields[1])
+        except (ValueError, IndexError):
+            raise LinearityError(f'{path}: an unreadable line: {row}') from None
+        if len(fields) != 2 or not math.isfinite(value) or value <= 0 or name in factors:
+            raise LinearityError(f'{path}: an unusable line: {row}')
+        factors[name] = value
+    if corner not in factors:
+        raise LinearityError(f'{path}: no latch factor for corner {corner!r}')
+    return factors[corner]
 
 
 # LOOP
@@ -324,8 +351,8 @@ def report(found, thresholds, sigmas, path):
                         f'{sigma * 1e3:.4f},{threshold * 1e3:.4f}\n')
 
 
-def run(cell, step, environment):
-    for name in ('SIGNOFF_DIR', 'SIGNOFF_HEADER', 'SIGNOFF_NETLIST'):
+def run(cell, step, environment, factors=FACTORS):
+    for name in ('SIGNOFF_DIR', 'SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_CORNER'):
         if not environment.get(name):
             raise LinearityError(f'{name} is not set; signoff runs this bench')
     folder, netlist = environment['SIGNOFF_DIR'], environment['SIGNOFF_NETLIST']
@@ -334,7 +361,8 @@ def run(cell, step, environment):
     with open(netlist) as file:
         text = file.read()
     try:
-        sigmas = latch_sigmas(latch_areas(text, cell), vt_coefficient(kit))
+        sigmas = latch_sigmas(latch_areas(text, cell), vt_coefficient(kit),
+                              latch_factor(factors, environment['SIGNOFF_CORNER']))
     except OffsetError as error:
         raise LinearityError(str(error)) from None
     sweep = simulate(folder, deck(cell, subckt_ports(text, cell), environment['SIGNOFF_HEADER'], netlist,
@@ -385,6 +413,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog='python -m hakmatchcells.analysis.linearity')
     parser.add_argument('cell', nargs='?', help='the subcircuit of the front end or the converter in $SIGNOFF_NETLIST')
     parser.add_argument('--step', type=float, default=STEP, help='sweep step in V (default 0.01)')
+    parser.add_argument('--factors', default=FACTORS, help='latch factor per corner (default: the committed table)')
     parser.add_argument('--against', nargs=2, metavar=('COARSE', 'FINE'),
                         help='compare the DC thresholds of two linearity folders of signoff sim, run by run')
     args = parser.parse_args(argv)
@@ -397,7 +426,7 @@ def main(argv=None):
             name, error, k = max(found, key=lambda row: row[1])
             print(f'largest: {error:.4f} mV, {name} comparator {k}, over {len(found)} runs')
             return 0
-        lines = run(args.cell, args.step, os.environ)
+        lines = run(args.cell, args.step, os.environ, args.factors)
     except (LinearityError, OSError) as error:
         print(f'ERROR linearity: {error}')
         return 2

@@ -15,3 +15,5 @@ The deck `alterparam_redraw.sp` beside this file holds one npn13G2 from the kit'
 | hbt_typ without mismatch | 139.918 uA |
 
 The mismatch is active (seeds 7 and 8 differ from each other and from the nominal device), and with a fixed seed the device is the same after each reset. In this setup the case does not hold. The pair bench does not depend on it, because it finds the offset in one DC sweep. The offset bench of the comparator, which is not built yet, must show the same for its own deck with a test that the device parameters agree at the first and last bisection step (pending row `hakmatchcells:row:offset_alter`).
+
+The offset bench, built since, shows it for its own deck: it solves the operating point at the threshold again after the last bisection step, and the own row `offset_one_draw` of `signoff/flash4.toml` holds the change of the preamplifier output within 1 uV (runs/offset.md). The pending row `hakmatchcells:row:offset_alter` was closed by that row.
