@@ -5,7 +5,7 @@ import statistics
 
 import pytest
 
-from hakmatchcells.analysis import linearity
+from hakmatchcells.analysis import linearity, offset
 
 KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2')
 LSB = linearity.LSB
@@ -360,7 +360,7 @@ def test_a_simulation_that_fails_fails_the_bench(tmp_path):
 # LATCH FACTORS
 @pytest.mark.parametrize('corner, factor', [('typ', 1.0), ('slow_cold', 1.2), ('fast_hot', 1.5)])
 def test_each_corner_takes_its_own_factor(corner, factor, tmp_path):
-    assert linearity.latch_factor(factor_file(tmp_path), corner) == factor
+    assert offset.latch_factor(factor_file(tmp_path), corner) == factor
 
 
 def test_the_factor_scales_the_latch_sigma():
@@ -370,38 +370,38 @@ def test_the_factor_scales_the_latch_sigma():
 
 def test_a_missing_corner_fails(tmp_path):
     path = factor_file(tmp_path, ('# run: a test table', 'corner,factor', 'typ,1.0', 'slow_cold,1.2'))
-    with pytest.raises(linearity.LinearityError, match="corner 'fast_hot'"):
-        linearity.latch_factor(path, 'fast_hot')
+    with pytest.raises(offset.OffsetError, match="corner 'fast_hot'"):
+        offset.latch_factor(path, 'fast_hot')
 
 
 def test_a_missing_factor_file_fails(tmp_path):
-    with pytest.raises(linearity.LinearityError, match='no latch factors'):
-        linearity.latch_factor(str(tmp_path / 'none.csv'), 'typ')
+    with pytest.raises(offset.OffsetError, match='no latch factors'):
+        offset.latch_factor(str(tmp_path / 'none.csv'), 'typ')
 
 
 def test_a_factor_file_that_names_no_run_fails(tmp_path):
     path = factor_file(tmp_path, ('corner,factor', 'typ,1.0'))
-    with pytest.raises(linearity.LinearityError, match='names the run'):
-        linearity.latch_factor(path, 'typ')
+    with pytest.raises(offset.OffsetError, match='names the run'):
+        offset.latch_factor(path, 'typ')
 
 
 @pytest.mark.parametrize('row', ['typ,one', 'typ', 'typ,1.0,2.0', 'typ,0', 'typ,-1.1', 'typ,nan'])
 def test_a_garbled_factor_fails(row, tmp_path):
     path = factor_file(tmp_path, ('# run: a test table', 'corner,factor', row))
-    with pytest.raises(linearity.LinearityError, match='line'):
-        linearity.latch_factor(path, 'typ')
+    with pytest.raises(offset.OffsetError, match='line'):
+        offset.latch_factor(path, 'typ')
 
 
 def test_a_corner_given_twice_fails(tmp_path):
     path = factor_file(tmp_path, ('# run: a test table', 'corner,factor', 'typ,1.0', 'typ,1.1'))
-    with pytest.raises(linearity.LinearityError, match='unusable'):
-        linearity.latch_factor(path, 'typ')
+    with pytest.raises(offset.OffsetError, match='unusable'):
+        offset.latch_factor(path, 'typ')
 
 
 def test_a_table_without_its_header_fails(tmp_path):
     path = factor_file(tmp_path, ('# run: a test table', 'typ,1.0'))
-    with pytest.raises(linearity.LinearityError, match='not a latch factor table'):
-        linearity.latch_factor(path, 'typ')
+    with pytest.raises(offset.OffsetError, match='not a latch factor table'):
+        offset.latch_factor(path, 'typ')
 
 
 def test_the_bench_fails_without_a_corner(tmp_path):

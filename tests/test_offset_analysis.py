@@ -20,27 +20,39 @@ def netlist(tmp_path, units=12, latch=('PAP', 'PAN'), widths=('2u', '2u'), finge
     return str(path)
 
 
-def runs(tmp_path, sigma=(1.5, 2.0), gain=2.0, samples=40, drop=None):
-    """Sample logs whose preamp and total offsets have exactly the given sigmas at every corner, or
-    at each corner its own where sigma maps corners to pairs."""
+def runs(tmp_path, sigma=(1.5, 1.0), gain=2.0, samples=40, drop=None, together=False):
+    """Sample logs whose preamplifier crossing and latch part have exactly the given sigmas at every corner, or
+    at each corner its own where sigma maps corners to pairs. The two parts follow sign patterns that are
+    uncorrelated over every four samples, or the same pattern where together is set."""
     folder = tmp_path / 'spec' / 'offset'
     for corner in offset.CORNERS:
-        preamp, total = sigma[corner] if isinstance(sigma, dict) else sigma
+        preamp, part = sigma[corner] if isinstance(sigma, dict) else sigma
         for i in range(samples):
-            sign = 1 if i % 2 else -1
+            first = 1 if i % 2 else -1
+            second = first if together else (1 if (i // 2) % 2 else -1)
             scale = math.sqrt((samples - 1) / samples)
             run = folder / f'{corner}_sample_{i + 1}'
             run.mkdir(parents=True)
-            text = {'offset_mv': sign * total * scale, 'preamp_mv': sign * preamp * scale, 'gain': gain}
+            text = {'offset_mv': (first * preamp + second * part) * scale, 'preamp_mv': first * preamp * scale,
+                    'gain': gain}
             (run / 'run.log').write_text(''.join(f'{name} = {value}\n' for name, value in text.items()
                                                  if name != drop))
     return str(tmp_path / 'spec')
 
 
+FACTORS = {'typ': 1.1, 'slow_cold': 1.2, 'fast_hot': 1.3}
+
+
+def factors(tmp_path, table=FACTORS):
+    path = tmp_path / 'factors.csv'
+    path.write_text('# run: a test table\ncorner,factor\n' + ''.join(f'{k},{v}\n' for k, v in table.items()))
+    return str(path)
+
+
 def hand(corner, units=12, area=8.0, gain=2.0):
+    """HBT part and latch part by hand."""
     vt = 8.617333262e-5 * (offset.CORNERS[corner] + 273.15) * 1e3
-    hbt = 2 * vt * 0.1 / math.sqrt(units)
-    return hbt, math.hypot(hbt, math.sqrt(2) * 3.9 / math.sqrt(area) / gain)
+    return 2 * vt * 0.1 / math.sqrt(units), FACTORS[corner] * math.sqrt(2) * 3.9 / math.sqrt(area) / gain
 
 
 def test_kit_coefficient_is_read_from_the_library():
@@ -90,12 +102,20 @@ def test_missing_netlist(tmp_path):
 
 
 def test_hand_figures_at_typical(tmp_path):
-    _, _, _, corners = offset.compare(runs(tmp_path), netlist(tmp_path), KIT)
+    _, _, _, corners = offset.compare(runs(tmp_path), netlist(tmp_path), KIT, factors(tmp_path))
     typ = corners[0]
     vt = 8.617333262e-5 * 300.15 * 1e3
     assert typ.hbt_mv == pytest.approx(2 * vt * 0.1 / math.sqrt(12))       # 1.49 mV
-    assert typ.latch_mv == pytest.approx(math.sqrt(2) * 3.9 / math.sqrt(8) / 2)
-    assert typ.preamp_mv == pytest.approx(1.5) and typ.total_mv == pytest.approx(2.0)
+    assert typ.latch_mv == pytest.approx(1.1 * math.sqrt(2) * 3.9 / math.sqrt(8) / 2)
+    assert typ.preamp_mv == pytest.approx(1.5) and typ.latch_part_mv == pytest.approx(1.0)
+    assert typ.total_mv == pytest.approx(math.hypot(1.5, 1.0)) and typ.correlation == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_latch_part_is_each_sample_less_its_preamplifier_crossing(tmp_path):
+    # fully correlated parts add: the total is 2.5 mV, the part still 1.0 mV
+    _, _, _, corners = offset.compare(runs(tmp_path, together=True), netlist(tmp_path), KIT, factors(tmp_path))
+    assert corners[2].latch_part_mv == pytest.approx(1.0) and corners[2].total_mv == pytest.approx(2.5)
+    assert corners[2].correlation == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize('which, factor, status', [
@@ -108,11 +128,52 @@ def test_ratio_limits(tmp_path, which, factor, status, corner):
     figures = list(sigma[corner])
     figures[which] *= factor
     sigma[corner] = tuple(figures)
-    assert offset.main([runs(tmp_path, sigma=sigma), netlist(tmp_path), '--kit', KIT]) == status
+    arguments = [runs(tmp_path, sigma=sigma), netlist(tmp_path), '--kit', KIT, '--factors', factors(tmp_path)]
+    assert offset.main(arguments) == status
+
+
+def test_a_total_past_its_hand_figure_fails_where_both_parts_pass(tmp_path):
+    # equal parts that move together: each ratio 1.0, the total sqrt(2) = 1.414 of hand
+    sigma = {name: (hand(name)[0], hand(name)[0]) for name in offset.CORNERS}
+    table = {name: hand(name)[0] / (math.sqrt(2) * 3.9 / math.sqrt(8) / 2) for name in offset.CORNERS}
+    arguments = [runs(tmp_path, sigma=sigma, together=True), netlist(tmp_path), '--kit', KIT,
+                 '--factors', factors(tmp_path, table)]
+    assert offset.main(arguments) == 1
+
+
+def test_a_corner_without_a_factor_is_an_error(tmp_path, capsys):
+    table = {'typ': 1.1, 'slow_cold': 1.2}
+    assert offset.main([runs(tmp_path), netlist(tmp_path), '--kit', KIT, '--factors', factors(tmp_path, table)]) == 2
+    assert "no latch factor for corner 'fast_hot'" in capsys.readouterr().out
+
+
+def test_a_missing_factor_table_is_an_error(tmp_path, capsys):
+    arguments = [runs(tmp_path), netlist(tmp_path), '--kit', KIT, '--factors', str(tmp_path / 'none.csv')]
+    assert offset.main(arguments) == 2
+    assert 'no latch factors' in capsys.readouterr().out
+
+
+@pytest.mark.parametrize('numbers, count', [('1-40', 40), ('41-300', 20), ('5-5', None), ('61-70', None)])
+def test_a_range_takes_only_its_samples(tmp_path, numbers, count):
+    spec = runs(tmp_path, samples=60)
+    first, last = (int(n) for n in numbers.split('-'))
+    if count is None:
+        with pytest.raises(offset.OffsetError, match='a sigma needs two or more'):
+            offset.compare(spec, netlist(tmp_path), KIT, factors(tmp_path), (first, last))
+        return
+    _, _, _, corners = offset.compare(spec, netlist(tmp_path), KIT, factors(tmp_path), (first, last))
+    assert [corner.samples for corner in corners] == [count] * 3
+
+
+@pytest.mark.parametrize('text', ['40-1', '1:40', 'x-4', ''])
+def test_a_garbled_range_is_refused(tmp_path, text):
+    with pytest.raises(SystemExit):
+        offset.main([runs(tmp_path), netlist(tmp_path), '--kit', KIT, '--samples', text])
 
 
 def test_missing_figure_is_an_error(tmp_path, capsys):
-    assert offset.main([runs(tmp_path, drop='gain'), netlist(tmp_path), '--kit', KIT]) == 2
+    assert offset.main([runs(tmp_path, drop='gain'), netlist(tmp_path), '--kit', KIT, '--factors',
+                        factors(tmp_path)]) == 2
     assert 'no gain' in capsys.readouterr().out
 
 
@@ -120,12 +181,13 @@ def test_garbled_figure_is_an_error(tmp_path, capsys):
     spec = runs(tmp_path)
     log = tmp_path / 'spec' / 'offset' / 'typ_sample_3' / 'run.log'
     log.write_text(log.read_text().replace('gain = 2.0', 'gain = nan?'))
-    assert offset.main([spec, netlist(tmp_path), '--kit', KIT]) == 2
+    assert offset.main([spec, netlist(tmp_path), '--kit', KIT, '--factors', factors(tmp_path)]) == 2
     assert 'not a number' in capsys.readouterr().out
 
 
 def test_too_few_samples_is_an_error(tmp_path, capsys):
-    assert offset.main([runs(tmp_path, samples=1), netlist(tmp_path), '--kit', KIT]) == 2
+    assert offset.main([runs(tmp_path, samples=1), netlist(tmp_path), '--kit', KIT, '--factors',
+                        factors(tmp_path)]) == 2
     assert 'a sigma needs two or more' in capsys.readouterr().out
 
 

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
-from .offset import OffsetError, spice_number, vt_coefficient
+from .offset import FACTORS, OffsetError, latch_factor, spice_number, vt_coefficient
 
 LSB = 0.025              # V, so threshold k lies at (k - 8) LSB
 COMPARATORS = 15
@@ -27,7 +27,6 @@ IBIAS = 20e-6
 INPUTS = {'VINP', 'VINN', 'VREFP', 'VREFN', 'IBIAS', 'CLK', 'RST', 'VDD', 'VSS'}
 OBSERVED = re.compile(r'(Q\d\d|PA\d\d[PN]|T\d\d|TM1|D\d)')   # outputs and test points, left open
 LATCH_DEVICE = 'sg13_lv_nmos'
-FACTORS = os.path.join(os.path.dirname(__file__), 'latch_factors.csv')
 
 
 class LinearityError(Exception):
@@ -194,32 +193,6 @@ def latch_areas(text, cell, comparators=COMPARATORS):
 def latch_sigmas(areas, coefficient_mv_um, factor=1.0):
     """Offset sigma at each latch input in V: sqrt(2) A / sqrt(W L) for the input pair, times the corner's factor."""
     return [factor * math.sqrt(2) * coefficient_mv_um / math.sqrt(area) * 1e-3 for area in areas]
-
-
-def latch_factor(path, corner):
-    """The corner's measured latch offset over the input-pair model, from a factor file that names its run."""
-    if not os.path.isfile(path):
-        raise LinearityError(f'{path}: no latch factors')
-    with open(path) as table:
-        lines = [line.strip() for line in table if line.strip()]
-    if not any(re.match(r'# run: \S', line) for line in lines):
-        raise LinearityError(f'{path}: no "# run:" line names the run that measured the factors')
-    rows = [line for line in lines if not line.startswith('#')]
-    if not rows or rows[0] != 'corner,factor':
-        raise LinearityError(f'{path}: not a latch factor table')
-    factors = {}
-    for row in rows[1:]:
-        fields = row.split(',')
-        try:
-            name, value = fields[0], float(fields[1])
-        except (ValueError, IndexError):
-            raise LinearityError(f'{path}: an unreadable line: {row}') from None
-        if len(fields) != 2 or not math.isfinite(value) or value <= 0 or name in factors:
-            raise LinearityError(f'{path}: an unusable line: {row}')
-        factors[name] = value
-    if corner not in factors:
-        raise LinearityError(f'{path}: no latch factor for corner {corner!r}')
-    return factors[corner]
 
 
 # LOOP

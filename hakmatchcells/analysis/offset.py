@@ -1,4 +1,4 @@
-"""Comparator offset against the hand figures: python -m hakmatchcells.analysis.offset SPEC_DIR EXTRACTED"""
+"""Comparator offset and its latch part against the hand figures: python -m hakmatchcells.analysis.offset SPEC_DIR EXTRACTED"""
 import argparse
 import math
 import os
@@ -14,6 +14,7 @@ FIGURES = ('offset_mv', 'preamp_mv', 'gain')
 RATIO = (0.7, 1.4)                   # measured over hand: a factor of 2 either way falls outside
 MISMATCH_LIBRARY = ('libs.tech', 'ngspice', 'models', 'sg13g2_moslv_mismatch.lib')
 VT_COEFFICIENT = 'sg13g2_lv_nmos_delvto_mm'
+FACTORS = os.path.join(os.path.dirname(__file__), 'latch_factors.csv')
 
 
 class OffsetError(Exception):
@@ -27,13 +28,16 @@ class Corner:
     vt_mv: float
     hbt_mv: float          # 2 VT 0.1 / sqrt(n)
     preamp_mv: float       # measured sigma of the preamplifier crossing
-    latch_mv: float        # sqrt(2) A / sqrt(W L) / mean gain
+    latch_mv: float        # factor x sqrt(2) A / sqrt(W L) / mean gain
     hand_mv: float         # hbt and latch together
     total_mv: float        # measured sigma of the clocked offset
     gain: float
+    factor: float          # the latch's measured offset over its input-pair model, from the latch alone
+    latch_part_mv: float   # measured sigma of the offset less the preamplifier crossing
+    correlation: float     # of preamplifier crossing and latch part, sample by sample
 
     def ratios(self):
-        return self.preamp_mv / self.hbt_mv, self.total_mv / self.hand_mv
+        return self.preamp_mv / self.hbt_mv, self.total_mv / self.hand_mv, self.latch_part_mv / self.latch_mv
 
     def passed(self):
         return all(RATIO[0] <= ratio <= RATIO[1] for ratio in self.ratios())
@@ -52,6 +56,32 @@ def vt_coefficient(kit):
         return float(found[0]) * 1e3
     except ValueError:
         raise OffsetError(f'{path}: {VT_COEFFICIENT} = {found[0]} is not a number') from None
+
+
+def latch_factor(path, corner):
+    """The corner's measured latch offset over the input-pair model, from a factor file that names its run."""
+    if not os.path.isfile(path):
+        raise OffsetError(f'{path}: no latch factors')
+    with open(path) as table:
+        lines = [line.strip() for line in table if line.strip()]
+    if not any(re.match(r'# run: \S', line) for line in lines):
+        raise OffsetError(f'{path}: no "# run:" line names the run that measured the factors')
+    rows = [line for line in lines if not line.startswith('#')]
+    if not rows or rows[0] != 'corner,factor':
+        raise OffsetError(f'{path}: not a latch factor table')
+    factors = {}
+    for row in rows[1:]:
+        fields = row.split(',')
+        try:
+            name, value = fields[0], float(fields[1])
+        except (ValueError, IndexError):
+            raise OffsetError(f'{path}: an unreadable line: {row}') from None
+        if len(fields) != 2 or not math.isfinite(value) or value <= 0 or name in factors:
+            raise OffsetError(f'{path}: an unusable line: {row}')
+        factors[name] = value
+    if corner not in factors:
+        raise OffsetError(f'{path}: no latch factor for corner {corner!r}')
+    return factors[corner]
 
 
 def spice_number(text):
@@ -89,13 +119,15 @@ def devices(path):
     return units['VINP'], area['PAP']
 
 
-def sample_figures(spec_dir, corner):
-    """[{figure: value}] of every Monte Carlo sample of the offset bench at one corner."""
+def sample_figures(spec_dir, corner, numbers=None):
+    """[{figure: value}] of every Monte Carlo sample of the offset bench at one corner, or of those numbered."""
     folder = os.path.join(spec_dir, 'offset')
     if not os.path.isdir(folder):
         raise OffsetError(f'{folder}: no offset runs')
     names = sorted((name for name in os.listdir(folder) if re.fullmatch(rf'{corner}_sample_\d+', name)),
                    key=lambda name: int(name.rsplit('_', 1)[1]))
+    if numbers is not None:
+        names = [name for name in names if numbers[0] <= int(name.rsplit('_', 1)[1]) <= numbers[1]]
     if len(names) < 2:
         raise OffsetError(f'{folder}: {len(names)} samples at {corner}; a sigma needs two or more')
     found = []
@@ -117,37 +149,57 @@ def sample_figures(spec_dir, corner):
     return found
 
 
-def compare(spec_dir, netlist, kit):
+def correlation(first, second):
+    a, b = statistics.mean(first), statistics.mean(second)
+    products = sum((x - a) * (y - b) for x, y in zip(first, second))
+    spread = math.sqrt(sum((x - a) ** 2 for x in first) * sum((y - b) ** 2 for y in second))
+    return products / spread if spread else 0.0
+
+
+def compare(spec_dir, netlist, kit, factors=FACTORS, numbers=None):
     units, area = devices(netlist)
     coefficient = vt_coefficient(kit)
     corners = []
     for name, temp in CORNERS.items():
-        samples = sample_figures(spec_dir, name)
+        samples = sample_figures(spec_dir, name, numbers)
+        if len(samples) < 2:
+            raise OffsetError(f'{name}: {len(samples)} samples numbered {numbers}; a sigma needs two or more')
+        factor = latch_factor(factors, name)
         vt_mv = BOLTZMANN_OVER_Q * (temp + 273.15) * 1e3
         hbt = 2 * vt_mv * AREA_SIGMA / math.sqrt(units)
         gain = statistics.mean(sample['gain'] for sample in samples)
         if gain <= 0:
             raise OffsetError(f'{name}: mean preamplifier gain {gain} is not positive')
-        latch = math.sqrt(2) * coefficient / math.sqrt(area) / gain
-        corners.append(Corner(name, len(samples), vt_mv, hbt,
-                              statistics.stdev(sample['preamp_mv'] for sample in samples), latch,
+        latch = factor * math.sqrt(2) * coefficient / math.sqrt(area) / gain
+        preamp = [sample['preamp_mv'] for sample in samples]
+        part = [sample['offset_mv'] - sample['preamp_mv'] for sample in samples]
+        corners.append(Corner(name, len(samples), vt_mv, hbt, statistics.stdev(preamp), latch,
                               math.hypot(hbt, latch), statistics.stdev(sample['offset_mv'] for sample in samples),
-                              gain))
+                              gain, factor, statistics.stdev(part), correlation(preamp, part)))
     return units, area, coefficient, corners
 
 
 def table(units, area, coefficient, corners):
     lines = [f'{units} units per side, latch input devices of {area:g} um2, kit coefficient {coefficient:g} mV um',
              '',
-             '| corner | samples | VT | HBT hand | preamplifier measured | ratio | gain | latch model '
-             '| total hand | total measured | ratio |',
-             '| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |']
+             '| corner | samples | VT | HBT hand | preamplifier measured | ratio | gain | latch factor | latch hand '
+             '| latch part measured | ratio | correlation | total hand | total measured | ratio |',
+             '| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |']
     for corner in corners:
-        first, second = corner.ratios()
+        first, second, third = corner.ratios()
         lines.append(f'| {corner.name} | {corner.samples} | {corner.vt_mv:.2f} mV | {corner.hbt_mv:.2f} mV '
-                     f'| {corner.preamp_mv:.2f} mV | {first:.2f} | {corner.gain:.2f} | {corner.latch_mv:.2f} mV '
-                     f'| {corner.hand_mv:.2f} mV | {corner.total_mv:.2f} mV | {second:.2f} |')
+                     f'| {corner.preamp_mv:.2f} mV | {first:.2f} | {corner.gain:.2f} | {corner.factor:.2f} '
+                     f'| {corner.latch_mv:.2f} mV | {corner.latch_part_mv:.2f} mV | {third:.2f} '
+                     f'| {corner.correlation:+.2f} | {corner.hand_mv:.2f} mV | {corner.total_mv:.2f} mV '
+                     f'| {second:.2f} |')
     return '\n'.join(lines)
+
+
+def sample_range(text):
+    match = re.fullmatch(r'(\d+)-(\d+)', text)
+    if not match or int(match.group(1)) > int(match.group(2)):
+        raise argparse.ArgumentTypeError(f'{text!r} is not a range FIRST-LAST')
+    return int(match.group(1)), int(match.group(2))
 
 
 def main(argv=None):
@@ -155,9 +207,12 @@ def main(argv=None):
     parser.add_argument('spec_dir', help="signoff's spec folder of a run with Monte Carlo samples")
     parser.add_argument('netlist', help='the extracted comparator')
     parser.add_argument('--kit', default=os.path.join(os.environ.get('PDK_ROOT', ''), 'ihp-sg13g2'))
+    parser.add_argument('--factors', default=FACTORS, help='latch factor per corner (default: the committed table)')
+    parser.add_argument('--samples', type=sample_range, help='only the samples numbered FIRST-LAST')
     args = parser.parse_args(argv)
     try:
-        units, area, coefficient, corners = compare(args.spec_dir, args.netlist, args.kit)
+        units, area, coefficient, corners = compare(args.spec_dir, args.netlist, args.kit, args.factors,
+                                                    args.samples)
     except OffsetError as error:
         print(f'ERROR offset: {error}')
         return 2
