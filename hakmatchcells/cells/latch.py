@@ -398,7 +398,8 @@ def connectors(columns, pairs, centred, sensitive, apart=()):
         low, high = max(r[0] for r in ranges), min(r[1] for r in ranges)
         low, high = min(low, high), max(low, high)
         middle = pdk.snap((low + high) / 2)
-        reach = max(high - low, 40 * CONNECTOR_PITCH)
+        reach = max(high - low, 40 * CONNECTOR_PITCH, abs(core[0] - middle) + ALONE_CLEAR,
+                    abs(core[1] - middle) + ALONE_CLEAR)
         candidates = sorted(range(middle - reach, middle + reach + 1, pdk.GRID_NM),
                             key=lambda x: (not low <= x <= high, abs(x - middle)))
         partner = next((pair[1] for pair in pairs if pair[0] == net), None)
@@ -457,8 +458,8 @@ def assign_tracks(columns, reach, order):
     return tracks, spans
 
 
-def latch(name='latch', tail_width=2.0, tail_length=0.25, tail_fingers=2, input_width=32.0, input_length=0.25,
-          input_fingers=16, cross_nmos_width=8.0, cross_pmos_width=8.0, cross_length=0.5, cross_fingers=4,
+def latch(name='latch', tail_width=2.0, tail_length=0.5, tail_fingers=2, input_width=64.0, input_length=0.25,
+          input_fingers=32, cross_nmos_width=16.0, cross_pmos_width=8.0, cross_length=0.5, cross_fingers=8,
           reset_width=1.0, buffer_nmos_width=0.5, buffer_pmos_width=1.0, driver_nmos_width=1.0,
           driver_pmos_width=2.0, gate_nmos_width=1.0, gate_pmos_width=2.0, length=0.13, layout=None, note=''):
     """Draw the latch; returns the cell, its netlist and the placed groups.
