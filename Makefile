@@ -9,7 +9,7 @@ CELLS := latch
 BLOCKS := comparator ladder
 COLUMNS := frontend
 SCHEMATICS := npn_pair nmos_mirror rppd_array latch comparator ladder frontend
-BENCHES := tb_pair tb_mirror tb_segments tb_offset tb_ladder
+BENCHES := tb_pair tb_mirror tb_segments tb_offset tb_ladder tb_latch
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
