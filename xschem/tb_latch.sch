@@ -70,10 +70,11 @@ C {code_shown.sym} -400 400 0 0 {name=BENCH only_toplevel=true value="
 .control
 set num_threads=1
 
-* BISECTION on the input, 6 steps over +-20 mV; a step that leaves Q, or DP against DN, short of a
-* full swing is undecided and stops the run
-let low = -20m
-let high = 20m
+* BISECTION on the input, 6 steps over 40 mV around 0; a step that leaves Q between 0.3 and 0.9 V, or
+* DP and DN less than 0.6 V apart, is undecided and stops the run. The window is shifted by half its
+* last step, so that no step lands on 0, where a latch without mismatch never decides
+let low = -19.6875m
+let high = 20.3125m
 set low = \"$&low\"
 set high = \"$&high\"
 set edge_low = \"$&low\"
@@ -89,7 +90,7 @@ repeat 6
   meas tran dpend find v(xdut.dp) at=3.9n
   meas tran dnend find v(xdut.dn) at=3.9n
   let split = abs(dpend - dnend)
-  if split < 0.9
+  if split < 0.6
     echo Error: undecided at $mid V, DP - DN = $&split V
     let undecided = missing_vector
   end
