@@ -117,10 +117,10 @@ let threshold = ($low + $high) / 2
 set threshold = \"$&threshold\"
 
 * DECISIONS, each a clock at the threshold plus the step that sets Q, then one minus it that clears Q
-let above = $threshold + 12.5m
-let below = $threshold - 12.5m
-alterparam vd = $&above
-alterparam vd2 = $&below
+let upper = $threshold + 12.5m
+let lower = $threshold - 12.5m
+alterparam vd = $&upper
+alterparam vd2 = $&lower
 reset
 tran 10p 9n 0 20p
 meas tran t12_rise trig v(clk) val=0.6 rise=1 targ v(q) val=0.6 rise=1
@@ -129,10 +129,10 @@ let t12 = max(t12_rise, t12_fall) * 1e9
 set t12 = \"$&t12\"
 
 * at 1 mV, also the kickback on INP and INN and the charge of two clocks, from VDD and from CLK
-let above = $threshold + 1m
-let below = $threshold - 1m
-alterparam vd = $&above
-alterparam vd2 = $&below
+let upper = $threshold + 1m
+let lower = $threshold - 1m
+alterparam vd = $&upper
+alterparam vd2 = $&lower
 reset
 tran 10p 11.5n 0 20p
 meas tran t1_rise trig v(clk) val=0.6 rise=1 targ v(q) val=0.6 rise=1

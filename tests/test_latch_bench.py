@@ -1,0 +1,105 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+import netlisting
+
+KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'ngspice')
+MODELS = os.path.join(KIT, 'models')
+
+# a latch that decides at threshold volts of INP - INN while CLK is high: DP or DN falls at once,
+# and Q follows through a conductance of rise or fall siemens into the bench's 5 fF, holding while
+# CLK is low; RST clears Q. VDD feeds a resistor of supply ohms, CLK a capacitor of clock farads,
+# and while CLK is high a current of kick amperes leaves INP and one of kick_n amperes leaves INN
+STAND_IN = """.subckt latch INP INN CLK RST Q QB VDD VSS
+.param threshold=0 level=1.2 rise=1e-5 fall=1e-5 supply=60k clock=10f kick=0 kick_n=0
+Bdp DP VSS V = 1.2 - 1.2 * u(v(CLK) - 0.6) * u(v(INP) - v(INN) - {threshold})
+Bdn DN VSS V = 1.2 - 1.2 * u(v(CLK) - 0.6) * u(v(INN) - v(INP) + {threshold})
+Bq VSS Q I = u(v(CLK) - 0.6) * ({rise} * u({level} * u(v(INP) - v(INN) - {threshold}) - v(Q))
++ + {fall} * u(v(Q) - {level} * u(v(INP) - v(INN) - {threshold})))
++ * ({level} * u(v(INP) - v(INN) - {threshold}) - v(Q)) - 1e-3 * u(v(RST) - 0.6) * v(Q)
+Rq Q VSS 1g
+Rqb QB VSS 1meg
+Rdp DP VSS 1meg
+Rdn DN VSS 1meg
+Rvdd VDD VSS {supply}
+Cclk CLK VSS {clock}
+Bkick INP VSS I = {kick} * u(v(CLK) - 0.6)
+Bkick_n INN VSS I = {kick_n} * u(v(CLK) - 0.6)
+.ends latch
+"""
+
+
+@pytest.fixture(scope='module')
+def bench(tmp_path_factory):
+    """The committed testbench, netlisted by xschem, without the latch and with the typical models."""
+    text = netlisting.bench_without('tb_latch', tmp_path_factory.mktemp('bench'), 'latch')
+    models = '\n'.join(f'.lib {os.path.join(MODELS, lib)} {section}' for lib, section in (
+        ('cornerMOSlv.lib', 'mos_tt'), ('cornerRES.lib', 'res_typ')))
+    return text.replace('\n', f'\n{models}\n.param vdd=1.2\n', 1)
+
+
+def figures(bench, tmp_path, stand_in=STAND_IN, **params):
+    shutil.copy(os.path.join(KIT, '.spiceinit'), tmp_path)
+    body = stand_in
+    for name, value in params.items():
+        body = re.sub(rf'(\.param .*?\b{name}=)\S+', rf'\g<1>{value}', body)
+    deck = tmp_path / 'deck.spice'
+    deck.write_text(bench.replace('\n.end', '\n' + body + '\n.end'))
+    result = subprocess.run(['ngspice', '-b', str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, PDK='ihp-sg13g2'))
+    found = dict(re.findall(r'^(\w+) = (\S+)$', result.stdout, re.M))
+    return {name: float(value) for name, value in found.items()}, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize('threshold', [0, 3e-3, -7.3e-3, 19e-3, -19e-3])
+def test_offset_found_within_half_the_last_step(bench, tmp_path, threshold):
+    found, _ = figures(bench, tmp_path, threshold=threshold)
+    assert found['offset_mv'] == pytest.approx(threshold * 1e3, abs=0.3125 + 1e-6)
+
+
+@pytest.mark.parametrize('threshold, side', [(20.5e-3, 'above'), (-20.5e-3, 'below')])
+def test_threshold_past_the_window_is_an_error(bench, tmp_path, threshold, side):
+    found, log = figures(bench, tmp_path, threshold=threshold)
+    assert f'Error: the threshold lies {side} the search window' in log
+
+
+def test_undecided_latch_is_an_error(bench, tmp_path):
+    found, log = figures(bench, tmp_path, level=0.6)
+    assert 'Error: undecided' in log
+
+
+# 0.6 V of 1.2 V through 5 fF: ln 2 x 5 fF / g after CLK reaches 0.6 V
+@pytest.mark.parametrize('rise, fall, slower', [(1e-5, 1e-4, 1e-5), (1e-4, 1e-5, 1e-5)])
+def test_decision_time_takes_the_slower_sign(bench, tmp_path, rise, fall, slower):
+    found, _ = figures(bench, tmp_path, rise=rise, fall=fall)
+    expected = 0.693 * 5e-15 / slower * 1e9
+    assert found['t1_ns'] == pytest.approx(expected, rel=0.1)
+    assert found['t12_ns'] == pytest.approx(expected, rel=0.1)
+
+
+@pytest.mark.parametrize('kick, kick_n', [(10e-6, 3e-6), (3e-6, 10e-6)])
+def test_kickback_takes_the_larger_node(bench, tmp_path, kick, kick_n):
+    quiet, _ = figures(bench, tmp_path)
+    found, _ = figures(bench, tmp_path, kick=kick, kick_n=kick_n)
+    # 10 uA settles across the node's rppd load of about 3.7 kOhm well within the 2.45 ns
+    assert found['kickback_mv'] == pytest.approx(10e-6 * 3.7e3 * 1e3, rel=0.05)
+    assert quiet['kickback_mv'] < 1
+    one_side, _ = figures(bench, tmp_path, kick=max(kick, kick_n))
+    assert found['kickback_mv'] == pytest.approx(one_side['kickback_mv'], rel=1e-3)
+
+
+def test_charge_per_clock_from_vdd_and_from_clk(bench, tmp_path):
+    found, _ = figures(bench, tmp_path, supply='60k', clock='10f')
+    assert found['charge_fc'] == pytest.approx(1.2 / 60e3 * 5e-9 * 1e15, rel=1e-3)
+    assert found['clk_charge_fc'] == pytest.approx(10e-15 * 1.2 * 1e15, rel=3e-2)
+
+
+def test_latch_without_dp_is_an_error(bench, tmp_path):
+    stand_in = re.sub(r'(?m)^(Bdp|Rdp) .*\n(\+.*\n)*', '', STAND_IN)
+    assert ' DP ' not in stand_in
+    found, log = figures(bench, tmp_path, stand_in=stand_in)
+    assert 'rror' in log
