@@ -16,7 +16,7 @@ C {opin.sym} -200 -200 0 0 {name=p5 lab=Q}
 C {opin.sym} -200 -160 0 0 {name=p6 lab=QB}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -200 -80 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=M0 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=M0 l=0.25u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 150 0 0 {name=lM0_D lab=TAIL}
 C {lab_pin.sym} 380 180 0 1 {name=lM0_G lab=CLK}
 C {lab_pin.sym} 420 210 0 0 {name=lM0_S lab=VSS}
@@ -31,42 +31,42 @@ C {lab_pin.sym} 580 -30 0 0 {name=lM2_D lab=XN}
 C {lab_pin.sym} 540 0 0 1 {name=lM2_G lab=INN}
 C {lab_pin.sym} 580 30 0 0 {name=lM2_S lab=TAIL}
 C {lab_pin.sym} 580 0 0 0 {name=lM2_B lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -180 0 0 {name=M3 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -180 0 0 {name=M3 l=0.25u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -210 0 0 {name=lM3_D lab=DP}
 C {lab_pin.sym} 300 -180 0 1 {name=lM3_G lab=DN}
 C {lab_pin.sym} 340 -150 0 0 {name=lM3_S lab=XP}
 C {lab_pin.sym} 340 -180 0 0 {name=lM3_B lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -180 0 0 {name=M4 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -180 0 0 {name=M4 l=0.25u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -210 0 0 {name=lM4_D lab=DN}
 C {lab_pin.sym} 460 -180 0 1 {name=lM4_G lab=DP}
 C {lab_pin.sym} 500 -150 0 0 {name=lM4_S lab=XN}
 C {lab_pin.sym} 500 -180 0 0 {name=lM4_B lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -360 0 0 {name=M5 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -360 0 0 {name=M5 l=0.25u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -330 0 0 {name=lM5_D lab=DP}
 C {lab_pin.sym} 300 -360 0 1 {name=lM5_G lab=DN}
 C {lab_pin.sym} 340 -390 0 0 {name=lM5_S lab=VDD}
 C {lab_pin.sym} 340 -360 0 0 {name=lM5_B lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -360 0 0 {name=M6 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -360 0 0 {name=M6 l=0.25u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -330 0 0 {name=lM6_D lab=DN}
 C {lab_pin.sym} 460 -360 0 1 {name=lM6_G lab=DP}
 C {lab_pin.sym} 500 -390 0 0 {name=lM6_S lab=VDD}
 C {lab_pin.sym} 500 -360 0 0 {name=lM6_B lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -360 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -360 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -330 0 0 {name=lM7_D lab=DP}
 C {lab_pin.sym} 140 -360 0 1 {name=lM7_G lab=CLK}
 C {lab_pin.sym} 180 -390 0 0 {name=lM7_S lab=VDD}
 C {lab_pin.sym} 180 -360 0 0 {name=lM7_B lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -360 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -360 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -330 0 0 {name=lM8_D lab=DN}
 C {lab_pin.sym} 620 -360 0 1 {name=lM8_G lab=CLK}
 C {lab_pin.sym} 660 -390 0 0 {name=lM8_S lab=VDD}
 C {lab_pin.sym} 660 -360 0 0 {name=lM8_B lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=lM9_D lab=XP}
 C {lab_pin.sym} -20 -360 0 1 {name=lM9_G lab=CLK}
 C {lab_pin.sym} 20 -390 0 0 {name=lM9_S lab=VDD}
 C {lab_pin.sym} 20 -360 0 0 {name=lM9_B lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -360 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -360 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=lM10_D lab=XN}
 C {lab_pin.sym} 780 -360 0 1 {name=lM10_G lab=CLK}
 C {lab_pin.sym} 820 -390 0 0 {name=lM10_S lab=VDD}
