@@ -61,6 +61,8 @@ def test_offset_found_within_the_last_step(bench, tmp_path, preamp, latch):
     found, _ = figures(bench, tmp_path, preamp=preamp, latch=latch)
     assert found['offset_mv'] == pytest.approx((preamp + latch) * 1e3, abs=0.13)
     assert found['preamp_mv'] == pytest.approx(preamp * 1e3, abs=0.01)
+    assert found['latch_part_mv'] == pytest.approx(found['offset_mv'] - found['preamp_mv'], abs=1e-6)
+    assert found['latch_part_mv'] == pytest.approx(latch * 1e3, abs=0.13)
     assert found['gain'] == pytest.approx(2, rel=1e-3)
     assert found['redraw_uv'] < 0.01   # the operating point is read back through 7 digits
 

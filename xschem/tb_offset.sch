@@ -171,12 +171,14 @@ let redraw_uv = abs(v(pap) - v(pan) - $d0) * 1e6
 
 let offset_mv = (($low + $high) / 2 - $threshold) * 1e3
 let preamp_mv = ($crossing - $threshold) * 1e3
+let latch_part_mv = offset_mv - preamp_mv
 let gain = $gain
 let tails_ua = $tails_ua
 let vbc_max_v = $vbc
 let ib_rise_pct = ($ib_full / (2 * $ib_balance) - 1) * 100
 print offset_mv
 print preamp_mv
+print latch_part_mv
 print gain
 print vbc_max_v
 print ib_rise_pct

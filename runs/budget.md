@@ -25,7 +25,7 @@ CI for that state (`make`, then `make ci`, which builds again, runs the own chec
 
 ## The comparator configuration
 
-`signoff run signoff/flash4.toml` at commit cbf289f, run alone on the same machine, took 266 s wall and 1921 core-s (32.0 core-minutes). Its DRC, LVS and extraction of the comparator and the latch take about 10 s wall. The rest is the offset bench, 123 runs (40 samples and one run without mismatch at each of three corners), and the fault latch_feeds_unshielded (a copy, `make views netlists` and the 3 runs of its row, 23 s wall). One offset run costs about 15 core-s on the extracted comparator with the default solver: four operating points and six transients of 4 ns with a 20 ps step and a largest step of 100 ps. In single runs of one sample at typ on the shared machine, the 100 ps largest step took 9.4 core-s and KLU with it 7.4, against 12.2 with neither, but repeated runs of one deck spread from 7.5 to 12.9 core-s there, so these savings are rough. KLU failed the transient operating point of one fast_hot sample of an earlier latch where the default solver converged, so the bench keeps the default solver. The plan's 12 core-minutes for this bench assumed 6 s a run, and the measured cost is about 2.5 times that.
+`signoff run signoff/flash4.toml` at commit cbf289f, run alone on the same machine, took 266 s wall and 1921 core-s (32.0 core-minutes). Its DRC, LVS and extraction of the comparator and the latch take about 10 s wall. The rest is the offset bench, 123 runs (40 samples and one run without mismatch at each of three corners), and the fault latch_feeds_unshielded (a copy, `make views netlists` and the 3 runs of its row, 23 s wall). One offset run costs about 15 core-s on the extracted comparator with the default solver: four operating points and six transients of 4 ns with a 20 ps step and a largest step of 100 ps. In single runs of one sample at typ on the shared machine, the 100 ps largest step took 9.4 core-s and KLU with it 7.4, against 12.2 with neither, but repeated runs of one deck spread from 7.5 to 12.9 core-s there, so these savings are rough. KLU failed the transient operating point of one fast_hot sample of an earlier latch where the default solver converged, so the bench keeps the default solver. The plan's 12 core-minutes for this bench assumed 6 s a run, and the measured cost is about 2.5 times that. Measured per run at commit 73ac1be (runs/offset.md, Cost), with `signoff sim signoff/flash4.toml offset --samples 40 -j 3`, the bench took 13.9 core-s on average over its 123 runs, 28.5 core-minutes. Most of it lies in the operating points, which take 640 to 2500 Newton iterations each at slow_cold. KLU over all 123 runs voided 9 fast_hot samples, one continuous transient moved 22 offsets by 0.25 mV because the latch then starts each decision from another state, and setting the input without resets saved too little to measure, so the search is unchanged and the target of 7.5 core-s a run is not reached.
 
 CI for the state of commit 68aff11, `.ci/run` on a clean clone with an empty HOME, took 339 s wall and 2157 core-s (36 core-minutes) on this machine: pytest (449 tests), the own checks, the primitives configuration and the flash4 configuration with the offset bench and its fault, and the offset analysis. On 2 cores that is about 18 minutes. In a fresh clone at the same commit, `make views netlists` took 8.0 core-s, `make check` 8.8 and pytest 23.3 core-s (0.7 core-minutes together). At commit 6dff906, with the ladder (drc, lvs, pex and its bench at three corners) and 521 tests, the same took 316 s wall and 2010 core-s (34 core-minutes). The linearity bench does not run in CI yet, because the converter top that it sweeps has no schematic.
 
@@ -52,22 +52,22 @@ The architecture (Verification, CI budget) sets 120 core-minutes, 60 minutes on 
 | make (layouts, netlists), own checks and pytest | measured, this state | 0.7 | 0.7 | 0.7 |
 | DRC, LVS and extraction of both configurations | measured, this state; plan 16 with the ladder, encoder and top | 16 | 16 | 16 |
 | primitive benches and faults | measured at commit 68565d6 | 2.7 | 2.7 | 2.7 |
-| offset, 123 runs, and its fault | measured, this state | 31.5 | 31.5 | 31.5 |
+| offset, 123 runs, and its fault | measured at commit 73ac1be, 13.9 core-s a run | 29.3 | 29.3 | 29.3 |
 | linearity, 120 runs of the folded DC sweep with mismatch | measured on the front end's schematic | 11.4 | 11.4 | 11.4 |
 | ramps, ramp200 and sine, 130 periods at three corners | measured on the stand-in | 72.9 | 25.5 | 25.5 |
 | faults: two DNL reruns of the linearity bench | twice the linearity line, or twice its typ runs | 22.8 | 22.8 | 7.6 |
 | faults: two LVS reruns and two own checks | plan | 10 | 10 | 10 |
-| total | | 168 | 121 | 106 |
+| total | | 166 | 119 | 104 |
 
 ## Device count
 
-At n = 12 units per side, CI stays within 120 core-minutes only with both cuts: a largest time step of 50 ps in the dynamic benches, and the two DNL faults run at the typical corner only. It then comes to about 106 core-minutes with the linearity bench at its cost on the front end's schematic, 14 to spare, which the extracted front end will take a part of. With the benches as planned it comes to about 121 core-minutes at a 50 ps step and 168 at 10 ps, and no device count closes it. The DC side alone, the offset bench, the linearity bench and its two fault reruns, is about 66 core-minutes, and the DC sweeps hardly depend on the HBT count (runs/simulation_cost.md: a DC sweep costs 3 to 7 core-s in every variant). Scaled by the per-period costs of runs/simulation_cost.md at a 10 ps step, the transient line at 50 ps would be about 20 core-minutes at n = 8 and 30 at n = 16, against 25.5 at n = 12. n = 16 would therefore take the cut budget over 120 unless the third cut below also comes. n = 8 would save about 5 to 7 core-minutes, but the HBT part of the offset grows by sqrt(12/8), to a total at fast_hot of about 2.6 mV by the hand figures of runs/offset.md and about 3.3 mV with the latch part that the bench measured there, which leaves offset_sigma (4.0 mV) and the DNL row little room. We keep n = 12, which meets offset_sigma with 1.4 mV of margin at fast_hot (runs/offset.md).
+At n = 12 units per side, CI stays within 120 core-minutes only with both cuts: a largest time step of 50 ps in the dynamic benches, and the two DNL faults run at the typical corner only. It then comes to about 104 core-minutes with the linearity bench at its cost on the front end's schematic, 16 to spare, which the extracted front end will take a part of. With the benches as planned it comes to about 119 core-minutes at a 50 ps step and 166 at 10 ps, and no device count closes it. The DC side alone, the offset bench, the linearity bench and its two fault reruns, is about 64 core-minutes, and the DC sweeps hardly depend on the HBT count (runs/simulation_cost.md: a DC sweep costs 3 to 7 core-s in every variant). Scaled by the per-period costs of runs/simulation_cost.md at a 10 ps step, the transient line at 50 ps would be about 20 core-minutes at n = 8 and 30 at n = 16, against 25.5 at n = 12. n = 16 would therefore take the cut budget over 120 unless the third cut below also comes. n = 8 would save about 5 to 7 core-minutes, but the HBT part of the offset grows by sqrt(12/8), to a total at fast_hot of about 2.6 mV by the hand figures of runs/offset.md and about 3.3 mV with the latch part that the bench measured there, which leaves offset_sigma (4.0 mV) and the DNL row little room. We keep n = 12, which meets offset_sigma with 1.4 mV of margin at fast_hot (runs/offset.md).
 
 We propose these cuts, in this order, for the issues that build the linearity bench and the top:
 
 1. State a largest time step of 50 ps in every dynamic bench, once the extracted top confirms that the decisions and the aperture delay do not move (at typ the stand-in's decision moved by 1 ps).
 2. Run the two DNL faults at one corner. signoff simulates a fault's row alone at all its corners; the row holds at typical, slow_cold and fast_hot, so this needs a fault bench of our own at typ (a copy of the linearity bench with one corner), or signoff support, which we have not asked for.
-3. If the offset bench stays at 31 core-minutes, try KLU again on the final comparator over all 120 samples; it would save about 12 core-minutes if no sample fails.
+3. Make the offset bench's operating points cheaper. KLU, one continuous transient and a search without resets did not bring a run to 7.5 core-s (runs/offset.md, Cost); KLU voided 9 fast_hot samples on this comparator and is worth trying again only on the new latch.
 4. Fewer ramp periods (ramps and ramp200 hold about 63 of the 130), at 0.17 core-minutes per period cut from all three corners at 50 ps.
 
 The row hakmatchcells:row:ci_budget stays in signoff/pending until the converter's CI is measured within 120 core-minutes.

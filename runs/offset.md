@@ -72,4 +72,25 @@ From commit 2d26a20 the bench reaches both ends of the range by a DC sweep from 
 
 ## Cost
 
-One run of the bench costs about 15 core-s on the extracted comparator, and the 123 runs of a signoff run about 31 core-minutes (runs/budget.md).
+Each attempt below ran as `signoff sim signoff/flash4.toml offset --samples 40 -j 3 --out DIR`, 123 runs (40 samples and one run without mismatch at each corner), and was compared sample by sample with the bench of commit 73ac1be on the same seeds. The bench of an attempt was the netlist of commit 73ac1be changed as the table says and written into build/spice/tb_offset.spice after `make`. The core-seconds of a run are the user and system time of its ngspice process, from `/usr/bin/time` in a wrapper placed first on PATH. The reference ran without the wrapper, so its figure is the command's own time (`/usr/bin/time -f "%e %U %S"`, 1716 core-s) less 11 core-s for signoff's extraction and netlisting (the difference between the command's time and the sum of its runs in the other attempts), divided by 123. Other work loaded the 8-core machine during the attempts (load average 8 to 10, against about 3 during the reference), so their figures may read high against the reference.
+
+| attempt | change to the bench | core-s per run, mean of 123 | typ | slow_cold | fast_hot | largest offset change, typ / slow_cold / fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| reference, commit 73ac1be | none | 13.9 | | | | |
+| KLU | `.options noopiter klu` | 11.8 | 5.0 | 13.8 | 16.5 | 0 / 0 / 3.375 mV, and 9 fast_hot runs void |
+| one continuous transient | the six steps in one transient of six 20 ns clocks | 11.3 | 6.9 | 17.0 | 10.1 | 0.25 / 0.25 / 0.25 mV (8, 13 and 1 samples) |
+| no reset in the search | the input set by `alter` of Vd, one reset before the last operating point | 12.7 | 4.9 | 22.9 | 10.2 | 0 / 0 / 0 |
+
+The target of 7.5 core-s a run is not reached. Only the last attempt kept every offset, and the difference between its 12.7 core-s and the reference's 13.9 lies within the spread that the load gave. In pairs of runs of one sample on the same extraction, the reference deck and the deck without resets started together, the two took 8.9 and 5.7, 5.1 and 6.9 core-s at typ (samples 1 and 2), 24.4 and 24.8, 29.6 and 30.2 at slow_cold, and 12.7 and 10.7 at fast_hot (sample 1), with the same offsets. The bench therefore keeps its search as it was, at about 14 core-s a run, the best measured cost that keeps every offset.
+
+A profile of slow_cold sample 1 (ngspice's `rusage` after each analysis, the reference deck run by hand) shows where the time goes. Each operating point from nothing takes 640 to 2500 Newton iterations at slow_cold, since gmin stepping converges slowly there, and some of the transients' own operating points fall back to true gmin stepping and source stepping. The six transients themselves take about 210 iterations each. At typ an operating point takes about 100 iterations. The operating points, not the clocks, therefore set the cost, most of it at slow_cold and fast_hot.
+
+- KLU solved the first operating point of slow_cold sample 1 in a tenth of the iterations, but over the whole run it voided 9 of the 40 fast_hot samples (transient operating point failed, timestep too small) and changed 5 more fast_hot offsets by up to 3.375 mV, with their preamplifier figures. The bench keeps the default solver.
+- The continuous transient (runs/offset_cost/continuous.spice) solves one operating point for the search. Between clocks, `stop when time > t` halts it while CLK is low, `alter` sets Vd, and `resume` goes on. RST is high for 16 ns before each clock and falls 1 ns before it, as in the reference. At slow_cold sample 1, PAP - PAN at each clock edge was within 2 uV of the reference's (0.6 uV at the input), but the latch decided 30 to 130 ps sooner or later after the edge where both decided the same way. The latch's tail node floats while CLK is low, and in the continuous transient it starts each decision from where the previous one left it (0.74 V at the second edge, probed in a copy of the deck) and not from its DC value (0.99 V). The threshold moves by a different amount in each sample. Because a changed decision moves the offset by exactly one final interval (0.25 mV), a limit of 0.1 mV asks for the same decision at every step, and a change of the threshold by d mV changes a sample with a probability of about 8 d. The 8 and 13 changed samples of typ and slow_cold therefore point to changes of some tens of uV. At typ the continuous transient also costs more than the reference, because 16 ns of settling per clock cost more than an operating point there.
+- Setting Vd by `alter` keeps the circuit loaded, where each `alterparam` and `reset` reads and expands the whole netlist again (about 0.14 s of a typ run each, eight times a run). The last operating point still followed a reset, so that offset_one_draw still compared the preamplifier output across one. Every run converged and every offset was the same, but the saving is too small to see against the operating points.
+
+We did not run one step fewer, a shorter transient or an earlier clock edge. One step fewer ends on a 0.5 mV interval, which moves an offset by up to 0.125 mV by construction. A window of +-4 mV in five steps keeps the 0.25 mV grid, but the latch parts of fast_hot samples 30 and 18 (-5.375 and -4.875 mV) lie beyond it. A shorter transient or an earlier clock edge can save at most a part of the transients' 210 iterations a step, and an earlier edge also shortens the settling after RST falls, which moves thresholds as the continuous transient did.
+
+In the attempts with the default solver, whose DC sweeps were unchanged, vbc_max_v and ib_rise_pct of 10 and 11 slow_cold samples differed from the reference, because each signoff run extracts the comparator with its own node order (section Convergence). No offset moved from that alone.
+
+The bench now also prints latch_part_mv, the offset less the preamplifier offset, for every sample.
