@@ -16,7 +16,7 @@ C {opin.sym} -200 -200 0 0 {name=p5 lab=Q}
 C {opin.sym} -200 -160 0 0 {name=p6 lab=QB}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -200 -80 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=M0 l=0.25u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=M0 l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 150 0 0 {name=lM0_D lab=TAIL}
 C {lab_pin.sym} 380 180 0 1 {name=lM0_G lab=CLK}
 C {lab_pin.sym} 420 210 0 0 {name=lM0_S lab=VSS}

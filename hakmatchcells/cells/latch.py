@@ -458,7 +458,7 @@ def assign_tracks(columns, reach, order):
     return tracks, spans
 
 
-def latch(name='latch', tail_width=2.0, tail_length=0.25, tail_fingers=2, input_width=64.0, input_length=0.25,
+def latch(name='latch', tail_width=4.0, tail_length=0.25, tail_fingers=2, input_width=64.0, input_length=0.25,
           input_fingers=32, cross_nmos_width=32.0, cross_pmos_width=16.0, cross_length=0.25, cross_fingers=16,
           reset_width=4.0, buffer_nmos_width=0.5, buffer_pmos_width=1.0, driver_nmos_width=1.0,
           driver_pmos_width=2.0, gate_nmos_width=1.0, gate_pmos_width=2.0, length=0.13, layout=None, note=''):
