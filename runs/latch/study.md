@@ -1,0 +1,145 @@
+# Latch-alone Monte Carlo
+
+We clocked the latch alone with the kit's mismatch, to choose the latch of the second revision (architecture, "Averaging and the latch (second revision)"). The present StrongARM latch ran extracted and on its schematic. Every candidate ran on its schematic netlist only, so its figures carry no wiring, and the extracted present latch shows how far that moves them.
+
+## Bench
+
+The testbench `xschem/tb_latch.sch` (netlisted by `make` to `build/spice/tb_latch.spice`) holds the cell `latch` with 5 fF on Q and on QB, VDD at 1.2 V, CLK at 200 MHz and RST high for the first 0.5 ns. Each input is fed from the preamplifier's output common mode plus or minus half of the differential input, through two rppd segments of 3 by 21 um in series, which is the comparator's load. Each input node also carries 60 fF for the 24 HBT collectors of one side (2.5 fF each, architecture, "Timing"). The resistors follow their corner, and the common mode is picked by temperature with a B source.
+
+| corner | common mode | load | tails |
+| --- | --- | --- | --- |
+| typ | 1.0532 V | 3.72 kOhm | 79.0 uA |
+| slow_cold | 1.0497 V | 4.05 kOhm | 74.3 uA |
+| fast_hot | 1.0569 V | 3.41 kOhm | 83.9 uA |
+
+These come from an operating point of the extracted comparator at the threshold of comparator 1, with RST high and CLK low (`runs/latch/common_mode.sp`, `signoff sim runs/latch/study.toml common_mode -j 3`, commit f92aac1). The load is the drop from VDD to the common mode over half of the tails. The schematic comparator gives 1.0547, 1.0511 and 1.0587 V.
+
+The bench prints these figures:
+
+| figure | meaning |
+| --- | --- |
+| offset_mv | threshold at the latch input, 6 bisection steps over 40 mV around 0, each one clock from an operating point with RST high |
+| t1_ns, t12_ns | CLK rising through 0.6 V to Q through 0.6 V, at the sample's threshold plus the step (Q rises) and then minus it in the next clock (Q falls), the slower of the two |
+| kickback_mv | largest change of INP or INN while CLK is high in those two clocks at 1 mV, from its value 50 ps before CLK rises |
+| kickback_difference_mv | the same for INP less INN |
+| charge_fc | charge from VDD per clock, the mean of the two clocks at 1 mV |
+| clk_charge_fc | charge from CLK while it rises and stays high, the mean of the same two clocks |
+
+The window is shifted by half its last step (-19.6875 to +20.3125 mV), so that no step lands on 0, where a latch without mismatch never decides. The last step is 0.625 mV, which adds 0.18 mV in quadrature to each sigma. A threshold outside the window, or a step that leaves Q between 0.3 and 0.9 V or DP and DN less than 0.6 V apart at 3.9 ns, stops the run with an ngspice error, and so does a clock at 1 mV or 12.5 mV in which Q does not move. signoff then counts the sample as failed. Every candidate names its decision nodes DP and DN for that check. The tests in `tests/test_latch_bench.py` run the bench on a behavioural stand-in.
+
+The input capacitance is the charge of a 10 mV step on INP from an ideal source, with CLK low and again after a decision with CLK high (`runs/latch/input_capacitance.sp`), less the steady gate current before the step. The CLK-high figures at fast_hot are rough, because the inner nodes still creep 3 ns after the decision.
+
+## Candidates
+
+| name | netlist | devices |
+| --- | --- | --- |
+| present, extracted | `build/gds/latch.gds`, extracted by signoff with R and C | as drawn: tail 2/0.25 um, input pair 32/0.25 um (ng 16), cross-coupled NMOS and PMOS 8/0.5 um (ng 4) |
+| present, schematic | `build/spice/latch.spice` | the same, one instance per device |
+| strongarm_cross2 | `runs/latch/candidates/strongarm_cross2.spice` | tail 4/0.25 um, input pair 56/0.25 um (ng 28, 14 um2), cross-coupled pairs 16/0.5 um (ng 8), precharge 2/0.13 um (ng 2) |
+| strongarm_cross4 | `runs/latch/candidates/strongarm_cross4.spice` | as strongarm_cross2 with cross-coupled pairs 32/0.5 um (ng 16) |
+| double_tail | `runs/latch/candidates/double_tail.spice` | input stage: tail 4/0.13 um, input pair 28/0.5 um (ng 14, 14 um2), precharge of FP and FN 2/0.13 um; decision stage: PMOS switch 2/0.13 um on CLKB from an inner inverter, cross-coupled NMOS 4/0.5 um and PMOS 8/0.5 um (ng 4), release devices 8/0.5 um (ng 4) gated by FP and FN; one inverter on DP and on DN |
+| double_tail_slow_tail | `runs/latch/candidates/double_tail_slow_tail.spice` | as double_tail with a tail of 2/0.5 um |
+
+Every candidate ends in the present cell's SR latch, cleared by RST, with Q high for INP above INN. A candidate is selected with `-D latch=runs/latch/candidates/NAME.spice` and runs with `--schematic`.
+
+The kit draws its width and length mismatch (4 nm and 2 nm) once for each instance, not scaled by its area, so a device of ng fingers drawn as one instance gets one draw of its length, where the extraction gives one device per finger and so ng draws. On the present latch at fast_hot (40 samples) the schematic as drawn gave 5.38 mV, the same devices with one instance per finger 3.98 mV, and the extraction 3.46 mV. The candidates are therefore written with one instance per finger, with the diffusion areas of the extraction (0.19 um times the finger width). The present latch's schematic stays as drawn, so its schematic rows overstate what its layout gives.
+
+## Results
+
+Each row is 200 samples with fixed seeds, `signoff sim runs/latch/study.toml latch --samples 200 --corner CORNER -j 3 --out DIR`, with `--schematic` and `-D latch=...` as above. The strongarm_cross4 row at fast_hot ran on commit c38b005, and the others on commit 79a4d65, whose bench only renames two vectors. The sigma and the worst values leave out the samples that failed. The kit-coefficient model is sqrt(2) x 3.9 mV um / sqrt(W L) of the input pair (3.9 mV um is `sg13g2_lv_nmos_delvto_mm` of the kit's mismatch library), and the factor is the measured sigma over the model. The converter-input figure divides by the preamplifier gain (2.75 typ, 3.67 slow_cold, 1.99 fast_hot). The current is that of 15 latches at 200 MHz with the largest charge of the row. The pole is the load times 60 fF of collectors, 94.7 fF of wiring (the whole PAP net of the extracted comparator, which includes the present latch's own feed) and the latch input, with CLK low and with CLK high.
+
+| candidate | corner | samples | sigma at latch input (mV) | model (mV) | factor | at converter input (mV) | worst t1 (ns) | worst t12 (ns) | kickback (mV) | differential kickback (mV) | charge, mean (fC) | 15 latches at 200 MHz, worst (mA) | CLK charge (fC) | input C, CLK low / high (fF) | pole, CLK low / high (ns) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| present, extracted | fast_hot | 38 of 40 | 3.46 | 1.95 | 1.78 | 1.74 | 1.69 | 1.21 | 194 | 3.9 | 724 | 2.20 | 47 | 29 / 94 | 0.63 / 0.85 |
+| present, schematic | typ | 200 of 200 | 3.67 | 1.95 | 1.88 | 1.33 | 1.26 | 0.71 | 254 | 5.9 | 426 | 1.30 | 15 | 29 / 97 | 0.68 / 0.94 |
+| present, schematic | slow_cold | 200 of 200 | 2.97 | 1.95 | 1.53 | 0.81 | 1.27 | 0.79 | 251 | 5.4 | 353 | 1.09 | 15 | 28 / 96 | 0.74 / 1.01 |
+| present, schematic | fast_hot | 200 of 200 | 5.03 | 1.95 | 2.58 | 2.53 | 1.32 | 0.72 | 240 | 6.4 | 548 | 1.68 | 16 | 29 / 94 | 0.63 / 0.85 |
+| strongarm_cross2 | typ | 200 of 200 | 2.22 | 1.47 | 1.51 | 0.81 | 1.26 | 0.70 | 387 | 6.4 | 781 | 2.38 | 32 | 66 / 191 | 0.82 / 1.29 |
+| strongarm_cross2 | slow_cold | 200 of 200 | 1.94 | 1.47 | 1.32 | 0.53 | 1.46 | 0.83 | 380 | 6.4 | 661 | 2.06 | 30 | 65 / 189 | 0.89 / 1.39 |
+| strongarm_cross2 | fast_hot | 200 of 200 | 2.54 | 1.47 | 1.72 | 1.28 | 1.65 | 0.87 | 373 | 6.8 | 975 | 3.08 | 34 | 67 / 184 | 0.76 / 1.16 |
+| strongarm_cross4 | typ | 195 of 200 | 2.11 | 1.47 | 1.43 | 0.77 | 2.01 | 0.84 | 346 | 9.1 | 1154 | 3.75 | 32 | 66 / 182 | 0.82 / 1.25 |
+| strongarm_cross4 | slow_cold | 165 of 200 | 2.05 | 1.47 | 1.39 | 0.56 | 2.06 | 0.96 | 346 | 9.3 | 980 | 3.15 | 30 | 65 / 186 | 0.89 / 1.38 |
+| strongarm_cross4 | fast_hot | 200 of 200 | 2.44 | 1.47 | 1.66 | 1.23 | 1.49 | 0.91 | 324 | 9.8 | 1411 | 4.33 | 34 | 67 / 136 | 0.76 / 0.99 |
+| double_tail | slow_cold | 85 of 200 | 4.20 | 1.47 | 2.85 | 1.15 | 2.14 | 1.27 | 379 | 12.6 | 575 | 1.76 | 25 | 41 / 181 | 0.79 / 1.36 |
+| double_tail | fast_hot | 200 of 200 | 6.75 | 1.47 | 4.58 | 3.39 | 1.61 | 1.12 | 429 | 13.1 | 804 | 2.45 | 27 | 42 / 189 | 0.67 / 1.17 |
+
+The present, extracted row at fast_hot is the 40-sample early run of commit f92aac1 (window of plus or minus 20 mV, 0.9 V between DP and DN), and takes the input capacitance of the schematic, since its wiring is in the 94.7 fF. The samples that failed were these:
+
+- strongarm_cross4: 35 of 200 at slow_cold and 5 of 200 at typ, in which Q did not fall within the clock at the threshold less 1 mV after a clock at plus 1 mV.
+- double_tail: 115 of 200 at slow_cold, in which Q did not move within the clock at 1 mV (59 rising, 49 falling), the threshold lay outside the window (6), or a bisection step left Q at 0.82 V (1).
+- present, extracted: 2 of 40, in which a bisection step near the threshold left DP and DN less than 0.9 V apart at 3.9 ns.
+
+Nominal decision times (without mismatch, `--samples 0`):
+
+| candidate | corner | t1 (ns) | t12 (ns) | kickback (mV) | charge (fC) | CLK charge (fC) |
+| --- | --- | --- | --- | --- | --- | --- |
+| present, extracted | typ | 1.44 | 1.20 | 202 | 573 | 46 |
+| present, extracted | slow_cold | 1.75 | 1.34 | 201 | 505 | 46 |
+| present, extracted | fast_hot | 1.57 | 1.18 | 193 | 724 | 47 |
+| present, schematic | typ | 1.05 | 0.68 | 250 | 425 | 15 |
+| present, schematic | slow_cold | 1.00 | 0.77 | 247 | 352 | 14 |
+| present, schematic | fast_hot | 1.16 | 0.68 | 236 | 547 | 16 |
+| strongarm_cross2 | typ | 1.12 | 0.67 | 385 | 780 | 32 |
+| strongarm_cross2 | slow_cold | 1.03 | 0.80 | 378 | 659 | 30 |
+| strongarm_cross2 | fast_hot | 1.20 | 0.65 | 370 | 973 | 34 |
+| strongarm_cross4 | typ | 1.29 | 0.80 | 344 | 1147 | 32 |
+| strongarm_cross4 | slow_cold | 1.29 | 0.93 | 344 | 975 | 30 |
+| strongarm_cross4 | fast_hot | 1.08 | 0.84 | 321 | 1406 | 33 |
+| double_tail | typ | 1.48 | 1.13 | 405 | 656 | 26 |
+| double_tail | slow_cold | 1.63 | 1.24 | 376 | 573 | 25 |
+| double_tail | fast_hot | 1.46 | 1.09 | 424 | 804 | 27 |
+
+Every nominal run is the commit 79a4d65 bench with `--samples 0 --corner CORNER -j 1`. The extracted present latch decides 0.4 to 0.75 ns later than its schematic, so the candidates' schematic times understate what their layouts will give by about as much.
+
+## Early signal
+
+Before the full runs, 40 samples at fast_hot (`--samples 40 --corner fast_hot`) gave these sigmas at the latch input. The first pass (commit f92aac1) had one instance per device and a window of plus or minus 20 mV:
+
+| candidate | first pass, one instance per device | one instance per finger (commit c38b005) |
+| --- | --- | --- |
+| present, schematic | 5.38 mV | 3.98 mV |
+| present, extracted | 3.46 mV (38 of 40; 2 left DP and DN less than 0.9 V apart near the threshold) | |
+| strongarm_cross2 | 4.10 mV | 2.32 mV |
+| strongarm_cross4 | 3.30 mV | 1.99 mV (39 of 40) |
+| double_tail (first pass with a PMOS switch of 4/0.13 um) | 7.23 mV | 6.65 mV |
+| double tail, decision stage at half size (release 4/0.5, cross-coupled 2/0.25 and 4/0.25 um) | 13 of 40 failed, Q kept high at the threshold less 1 mV | |
+| double_tail_slow_tail | | 5.84 mV (36 of 40) |
+
+The one-instance-per-finger runs used the window of plus or minus 20 mV and a limit of 0.9 V between DP and DN, which commit c38b005 changed to the shifted window and 0.6 V. The extracted run took about 7.5 s per sample and core, 5 to 10 times a schematic run.
+
+With mismatch only in the input pair (every other device at `mm_ok=0`), double_tail gave 1.85 mV and strongarm_cross4 1.62 mV at fast_hot (40 samples), and with mismatch everywhere except the input pair double_tail gave 6.64 mV. The decision stage of the double tail therefore sets its offset. Its release devices compare FP and FN after a common-mode fall of about 0.6 V, and the input pair runs at an overdrive near 0.6 V behind a switch tail, so the input stage gains only about 2 before the decision stage fires. A current-limited tail lowers that overdrive, but the tail of 2/0.5 um gave 5.84 mV and 1.9 ns at fast_hot, and 1/0.5 um did not decide within the clock.
+
+## Choice
+
+The rule takes the candidate with the least offset that decides 1 mV within 2.0 ns at slow_cold and keeps 15 latches at or under 0.40 mA at 200 MHz (133 fC per latch and clock from VDD). No candidate meets the current clause, and neither does the present latch. The least charge of any row is the present schematic's 353 fC at slow_cold (1.09 mA for 15 latches), and the candidates draw 575 to 1444 fC (1.8 to 4.3 mA). The rule as written therefore picks no candidate, and the current budget (architecture, "Current budget", 100 fF switched per latch) must be revised or a latch of far less charge found before a pick can stand.
+
+On the other two clauses, strongarm_cross2 is the candidate with the least offset that decides 1 mV within 2.0 ns at slow_cold, on its schematic:
+
+- strongarm_cross4 has a little less offset (1.23 against 1.28 mV at the converter input at fast_hot), but 35 of its 200 samples at slow_cold did not clear Q at the threshold less 1 mV within the clock, and the worst of the rest took 2.06 ns.
+- double_tail has 6.75 mV at the latch input at fast_hot, and 115 of its 200 samples at slow_cold failed to decide 1 mV within the clock.
+- strongarm_cross2 decided every sample, with 1.46 ns at worst at slow_cold (nominal 1.03 ns).
+
+Its latch factors (measured sigma over the kit-coefficient model of 1.47 mV) are 1.51 at typ, 1.32 at slow_cold and 1.72 at fast_hot, from the three 200-sample schematic runs on commit 79a4d65. At the converter input it gives 0.81, 0.53 and 1.28 mV, so it misses the target of 1.0 mV at fast_hot, and its cross-coupled pairs still add about as much as its input pair (the input pair alone of strongarm_cross4 gave 1.62 mV). Its schematic decision time leaves 0.54 ns at slow_cold, less than the 0.75 ns by which the present latch slows on extraction, so the 2.0 ns clause has to be checked again on its layout. It also raises the kickback on the preamplifier outputs to 387 mV in common mode and 6.8 mV differentially, and the preamplifier pole to 0.89 ns at slow_cold with CLK low (1.39 ns with CLK high).
+
+Its devices (one instance per finger in the netlist, drawn as one device of ng fingers):
+
+| device | type | W / L (um) | ng |
+| --- | --- | --- | --- |
+| tail | sg13_lv_nmos | 4 / 0.25 | 2 |
+| input pair, each | sg13_lv_nmos | 56 / 0.25 | 28 |
+| cross-coupled NMOS, each | sg13_lv_nmos | 16 / 0.5 | 8 |
+| cross-coupled PMOS, each | sg13_lv_pmos | 16 / 0.5 | 8 |
+| precharge of DP, DN, XP, XN, each | sg13_lv_pmos | 2 / 0.13 | 2 |
+| first inverters | sg13_lv_nmos, sg13_lv_pmos | 0.5 / 0.13, 1 / 0.13 | 1 |
+| second inverters | sg13_lv_nmos, sg13_lv_pmos | 1 / 0.13, 2 / 0.13 | 1 |
+| RST inverter and NAND SR latch | sg13_lv_nmos, sg13_lv_pmos | 1 / 0.13, 2 / 0.13 | 1 |
+
+The small devices keep the present cell's single finger.
+
+## Not run
+
+- The extracted present latch ran 40 samples at fast_hot only (early signal) and nominal runs at the three corners. Its 200-sample runs were left out, because one costs about 25 minutes on three cores.
+- double_tail ran at fast_hot and slow_cold only, not at typ. double_tail_slow_tail and the per-finger present latch ran 40 samples at fast_hot only.
+- No candidate has a layout, so none ran extracted, and the input capacitance and pole of the candidates carry no wiring of their own beyond the present comparator's 94.7 fF.
+- The double tail was sized twice with the decision stage fixed, and its stage-1 overdrive was not brought down at a speed that decides within the clock. A double tail with a current-limited input stage and a faster decision stage was not tried.
+- We did not break the charge per clock down by node, so it is not known how much of it is gate and junction charge and how much flows through during the transitions.
