@@ -155,3 +155,43 @@ Cases from the second review
        of the preamplifier output between the first and the last operating point within 1 uV for
        40 samples at every corner.
      - covered by the own row ``offset_one_draw``
+
+Second revision
+---------------
+
+The second review of the plan, made after the drawn comparator measured a latch part about as large
+as its preamplifier part, found the faults in this table. Where the part is not built yet, the row
+of ``signoff/pending`` that holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 25 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - S1
+     - The averaging network spreads a single offset over its neighbours, so the 2:1 pair gives
+       0.19 to 0.42 LSB and the halved segment 0.26 to 0.32 LSB before mismatch, and a 40-sample
+       row at typical catches them in 4.5% and 19% of seed sets.
+     - serious
+     - Both DNL faults are judged on own binding rows without mismatch, dnl_systematic and
+       inl_systematic at 0.1 LSB. The design is not weakened to catch them.
+     - The fault entries of the converter top caught in CI, with the margin of each catch recorded.
+     - pending: ``hakmatchcells:fault:comparator_emitter_2to1``,
+       ``hakmatchcells:fault:ladder_segment_half_width``; the averaging network and its rows as
+       ``hakmatchcells:revision:averaging``
+   * - S2
+     - With the preamplifier part dominant, a halved latch term moves the total sigma only from
+       1.63 to 1.38 mV, inside the 0.7 to 1.4 window in 94% of seed sets.
+     - serious
+     - A clocked bisection of comparators 1 and 8 in the front end compares, sample by sample, the
+       clocked less the DC threshold with sigma_L / gain_k.
+     - The clocked check of the front end recorded in runs/.
+     - pending: ``hakmatchcells:row:loop_latch_term`` (the front end is not laid out). On the
+       slice, ``python3 -m hakmatchcells.analysis.offset`` now compares the latch part itself,
+       each sample's clocked offset less its preamplifier crossing, with the latch factor times the
+       input-pair model over the gain, at every corner
