@@ -68,9 +68,9 @@ def inverter_input(netlist, net):
 
 
 @pytest.mark.parametrize('changes, parameter', [
-    (dict(input_width=31.92), 'input_width'),                   # 7.98 um2 of gate
-    (dict(input_length=0.245), 'input_width'),                  # 7.84 um2
-    (dict(input_width=16.0, input_length=0.495, input_fingers=8), 'input_width'),   # 7.92 um2
+    (dict(input_width=47.84), 'input_width'),                   # 11.96 um2 of gate
+    (dict(input_length=0.185), 'input_width'),                  # 11.84 um2
+    (dict(input_width=24.0, input_length=0.495, input_fingers=8), 'input_width'),   # 11.88 um2
     (dict(length=0.125), 'length'),
     (dict(cross_length=0.125), 'cross_length'),
     (dict(tail_length=0.125), 'tail_length'),
@@ -79,7 +79,7 @@ def inverter_input(netlist, net):
     (dict(buffer_nmos_width=0.145), 'buffer_nmos_width'),       # under the 0.15 um finger
     (dict(driver_nmos_width=0.295), 'driver_nmos_width'),       # under 0.3 um and off the 10 nm grid
     (dict(tail_width=0.29), 'tail_width'),                      # 0.145 um fingers
-    (dict(cross_nmos_width=8.01), 'cross_nmos_width'),          # off the grid on each of 4 fingers
+    (dict(cross_nmos_width=8.01), 'cross_nmos_width'),          # off the grid on each of 16 fingers
     (dict(cross_fingers=3), 'cross_fingers'),
     (dict(input_fingers=15), 'input_fingers'),
     (dict(tail_fingers=0), 'tail_fingers'),
@@ -91,20 +91,20 @@ def test_a_parameter_past_its_limit_is_refused_and_named(changes, parameter):
     assert str(error.value).startswith(f'{parameter}:')
 
 
-def test_exactly_8_um2_of_input_gate_is_accepted():
-    generated = latch.latch(input_width=16.0, input_length=0.5, input_fingers=16)
-    assert 'XM1 XP INP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=16 m=1' in generated.netlist.splitlines()
+def test_exactly_12_um2_of_input_gate_is_accepted():
+    generated = latch.latch(input_width=24.0, input_length=0.5, input_fingers=16)
+    assert 'XM1 XP INP TAIL VSS sg13_lv_nmos w=24u l=0.5u ng=16 m=1' in generated.netlist.splitlines()
 
 
 def test_default_netlist_has_the_sizes_of_the_table(reference):
     lines = reference.netlist.splitlines()
     assert '.subckt latch INP INN CLK RST Q QB VDD VSS' in lines
-    for line in ['XM0 TAIL CLK VSS VSS sg13_lv_nmos w=2u l=0.25u ng=2 m=1',
-                 'XM1 XP INP TAIL VSS sg13_lv_nmos w=32u l=0.25u ng=16 m=1',
-                 'XM2 XN INN TAIL VSS sg13_lv_nmos w=32u l=0.25u ng=16 m=1',
-                 'XM3 DP DN XP VSS sg13_lv_nmos w=8u l=0.5u ng=4 m=1',
-                 'XM5 DP DN VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 m=1',
-                 'XM7 DP CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1',
+    for line in ['XM0 TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.25u ng=2 m=1',
+                 'XM1 XP INP TAIL VSS sg13_lv_nmos w=64u l=0.25u ng=32 m=1',
+                 'XM2 XN INN TAIL VSS sg13_lv_nmos w=64u l=0.25u ng=32 m=1',
+                 'XM3 DP DN XP VSS sg13_lv_nmos w=32u l=0.25u ng=16 m=1',
+                 'XM5 DP DN VDD VDD sg13_lv_pmos w=16u l=0.25u ng=16 m=1',
+                 'XM7 DP CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1',
                  'XM13 N2 SPB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1',
                  'XM17 N4 SNB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1',
                  'XM23 SP DP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1',
@@ -181,7 +181,7 @@ def test_the_two_sides_are_drawn_as_mirror_images(reference, tmp_path, pair):
 
 
 @pytest.mark.parametrize('changes', [
-    dict(input_width=16.0, input_length=0.5, input_fingers=8),
+    dict(input_width=24.0, input_length=0.5, input_fingers=8),
     dict(cross_fingers=2, cross_nmos_width=4.0, cross_pmos_width=4.0),
     dict(tail_width=2.0, tail_fingers=4, buffer_nmos_width=1.0, driver_pmos_width=4.0, length=0.2),
 ])

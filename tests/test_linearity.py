@@ -229,7 +229,7 @@ def test_a_netlist_without_the_cell_fails():
         linearity.latch_areas(hierarchical(), 'flash4', comparators=3)
 
 
-def test_the_latch_sigma_of_the_drawn_input_pair_is_1_95_mv():
+def test_the_latch_sigma_of_an_8_um2_input_pair_is_1_95_mv():
     # sqrt(2) x 3.9 mV um / sqrt(32 um x 0.25 um)
     assert linearity.latch_sigmas([8.0], 3.9) == pytest.approx([1.95e-3], rel=1e-3)
 

@@ -36,7 +36,7 @@ MIN_LENGTH = 130
 MIN_FINGER_WIDTH = 150
 NARROW_FINGER = 300   # the PCells draw no contacts on a narrower finger off the 10 nm grid
 NARROW_GRID = 10
-MIN_INPUT_AREA = Fraction(8)   # um2 of gate per input device
+MIN_INPUT_AREA = Fraction(12)  # um2 of gate per input device
 FINGERS = {'tail_width': 'tail_fingers', 'input_width': 'input_fingers', 'cross_nmos_width': 'cross_fingers',
            'cross_pmos_width': 'cross_fingers'}
 
