@@ -61,17 +61,16 @@ that holds it is named instead.
        are n = 16, then averaging.
      - The offset bench's total sigma against the loop's preamplifier sigma plus latch term, at
        every corner.
-     - partly covered: the latch's input devices are 32 by 0.25 um (8 um2, checked by its
-       generator), and ``python3 -m hakmatchcells.analysis.offset`` compares the offset bench's
-       total sigma with the preamplifier sigma plus the latch term at every corner
-       (``runs/offset.md``, all within 0.98 to 1.31 of the hand figures). The latch part that the
-       bench measures is 1.6 to 2.4 times the input-pair term, because the cross-coupled pairs add
-       to it, so the loop's latch term needs a larger coefficient than the input pair's. The loop
-       adds the input pair's term, from the kit's coefficient and the netlist's gate areas, divided
-       by each comparator's measured gain and drawn with the sample's seed. On the front end's
-       schematic (``runs/linearity.md``) the dnl row is missed at fast_hot (0.516 LSB in one of 40
-       samples), and with the latch term scaled by the offset bench's factors it would reach 0.72
-       LSB. It stays pending as ``flash4:spec:dnl`` and ``hakmatchcells:row:loop_latch_term``
+     - partly covered: the latch's input devices are 64 by 0.25 um (16 um2, at least 12 um2
+       checked by its generator) since the second revision. ``python3 -m
+       hakmatchcells.analysis.offset`` compares, at every corner, the offset bench's preamplifier
+       sigma with the HBT hand figure, its latch part (each sample's offset less its preamplifier
+       crossing) with the latch term, and the totals (``runs/offset.md``). The latch term is the
+       input pair's kit-coefficient model times the latch factor that the latch-alone Monte Carlo
+       measured at each corner (``hakmatchcells/analysis/latch_factors.csv``,
+       ``runs/latch/study.md``), over the gain, and the linearity loop draws the same term for each
+       comparator with the sample's seed. The clocked check of the loop's term on the front end is
+       pending as ``hakmatchcells:row:loop_latch_term``, and the dnl row as ``flash4:spec:dnl``
    * - R5
      - Without a reset the first words are whatever the operating point left, and one such word of
        0 or 15 in a 64-point record drops SNDR from 26.09 to 15.0 dB.
@@ -195,3 +194,46 @@ of ``signoff/pending`` that holds it is named.
        slice, ``python3 -m hakmatchcells.analysis.offset`` now compares the latch part itself,
        each sample's clocked offset less its preamplifier crossing, with the latch factor times the
        input-pair model over the gain, at every corner
+   * - S3
+     - The offset bench already bisects around the preamplifier crossing in 6 steps with a 100 ps
+       largest step, so only KLU (about 21%) remains, and the budget's lines summed to 123, not 110.
+     - minor
+     - The offset bench priced at 25 core-minutes with KLU, the dummies scaled by the measured cost
+       per HBT, and the remaining cuts named (shorter transients, one step fewer, one continuous
+       transient).
+     - ``runs/budget.md`` measured after each issue; CI within 120 core-minutes.
+     - partly covered: ``runs/offset.md`` (Cost) measured 13.9 core-s a run at commit 73ac1be and
+       three cuts. KLU voided 9 fast_hot samples, one continuous transient moved offsets by 0.25 mV
+       because the latch's tail node keeps the previous clock's state, and setting the input without
+       a reset saved nothing measurable. Most of the time is spent in the operating points. One run
+       stays above the 7.5 core-s of the second revision, pending as
+       ``hakmatchcells:row:offset_bench_cost``
+   * - S4
+     - The drawn 32/0.25 um input pair alone gives 1.95 mV at the latch input, 0.98 to 1.15 mV at
+       the converter input at fast_hot, before any second-stage term.
+     - minor
+     - The input pair grows to about 12 to 16 um2 per device in the latch study, with the pole,
+       kickback and latch current recomputed.
+     - The latch-alone Monte Carlo and the own row comparator_latch_part.
+     - partly covered: the latch study (``runs/latch/study.md``) clocks the latch alone through
+       the preamplifier's load, and the drawn latch has input devices of 16 um2 (at least 12 um2,
+       checked by its generator). comparator_latch_part is met at typ (0.79 mV) and slow_cold
+       (0.55 mV) and missed at fast_hot (1.17 mV); with 24 um2 input devices it gave 0.97 and
+       1.04 mV, the first with a decision time of 2.08 ns at slow_cold (``runs/offset.md``). It
+       stays pending as ``flash4:spec:comparator_latch_part``. Every latch studied draws far more
+       charge per clock than the plan's current budget allows, pending as
+       ``hakmatchcells:row:latch_current``
+   * - S5
+     - 200 mV across 18 segments makes the LSB 22.2 mV, so INL reads 0.78 LSB and ramp200 misses
+       codes 3 and 12.
+     - minor
+     - VREFP 1.1625 V and VREFN 0.9375 V on the 18-segment ladder, and test points TM1 and T17.
+     - The ladder bench and the linearity rows on the front end.
+     - pending: ``hakmatchcells:revision:averaging``
+   * - S6
+     - Each pair of the quad sees half the differential input, so the quad follows tanh(vd / 4VT);
+       the model's 2VT overstated the gain loss and understated the end shift.
+     - minor
+     - The averaging table redone with 4VT.
+     - The averaging study on transistors, compared with the model at one point.
+     - pending: ``hakmatchcells:revision:averaging``

@@ -10,12 +10,12 @@ hakmatchcells is a Python library of matched layout primitives for the IHP SG13G
 | NMOS tail mirror generator (`hakmatchcells.primitives.mirror`) | built; reference instance `nmos_mirror` (a reference of 2 units and two outputs of 4, sg13_lv_nmos of W/L = 4/2 um with 2 fingers) and the outputs-only `nmos_mirror_vbn`, which brings the gate line out as VBN |
 | rppd segment array generator (`hakmatchcells.primitives.segments`) | built; reference instance `rppd_array` (separate mode, two loads of two units in ABBA order) and the series-mode `rppd_array_series` (8 segments, taps T00 to T08) |
 | own checks: centroid, dummies, ring, rules (`hakmatchcells.checks`) | built, with tests; the first three judge matched arrays at any depth of the hierarchy, and rules measures LU.b and the wide-metal spacings on the whole layout |
-| latch cell (`hakmatchcells.cells.latch`) | built; a StrongARM latch with an NMOS input pair of 8 um2 per device, two inverters on each output and a NAND SR latch that RST clears, drawn from sg13_lv_nmos and sg13_lv_pmos PCells, signed off in DRC, LVS and extraction in `signoff/flash4.toml`; its schematic is hand-written |
+| latch cell (`hakmatchcells.cells.latch`) | built; a StrongARM latch with an NMOS input pair of 16 um2 per device (64/0.25 um), cross-coupled pairs of 32/0.25 um (NMOS) and 16/0.25 um (PMOS), two inverters on each output and a NAND SR latch that RST clears, drawn from sg13_lv_nmos and sg13_lv_pmos PCells, signed off in DRC, LVS and extraction in `signoff/flash4.toml`; its schematic is hand-written. The sizes come from a Monte Carlo of the latch alone (`xschem/tb_latch.sch`, `runs/latch/study.toml`, `runs/latch/study.md`) |
 | comparator slice (`hakmatchcells.blocks.comparator`) | built; the quad npn13G2 preamplifier (12 units per side in 4 rows), two rppd loads, two outputs-only NMOS tails on the VBN line and the latch, laid out whole as cell `comparator` and signed off in DRC, LVS and extraction; its schematic is hand-written |
-| offset bench (`xschem/tb_offset.sch`) and its analysis (`hakmatchcells.analysis.offset`) | built; the bench searches the threshold of comparator 1 in 6 clocks and prints the offset, the collector-base bias and the tail current; the analysis compares the measured sigma with the hand figures (`runs/offset.md`) |
+| offset bench (`xschem/tb_offset.sch`) and its analysis (`hakmatchcells.analysis.offset`) | built; the bench searches the threshold of comparator 1 in 6 clocks and prints the offset, its latch part (the offset less the preamplifier's crossing), the collector-base bias and the tail current; the analysis compares the preamplifier sigma, the latch part and the total with the hand figures, the latch part against the latch factor of each corner (`hakmatchcells/analysis/latch_factors.csv`) times the input-pair model (`runs/offset.md`) |
 | ladder (`ladder`, a reference instance of the segment array generator in series mode) | built; 16 rppd segments of 10 by 3.6 um from T00 (VREFN) to T16 (VREFP) between two dummies at each end, signed off in DRC, LVS and extraction in `signoff/flash4.toml`; the ladder bench (`xschem/tb_ladder.sch`) prints the largest tap error against the ideal division and the current from VREFP, and its own row ladder_tap_error holds the tap error to 250 uV (`runs/ladder.md`) |
 | front end (`hakmatchcells.blocks.frontend`) | generated schematic only: the ladder, 15 comparator slices and one tail reference of two diode-connected units on IBIAS, with the preamplifier outputs PA01P to PA15N and the taps T01 to T15 as ports; comparator k takes taps k and 16 - k; not laid out yet |
-| linearity bench (`hakmatchcells.analysis.linearity`) | built; a command bench of `signoff/flash4.toml` on the cell named by `top` (flash4): a DC sweep of the preamplifier outputs with RST high and CLK low, folded so that one operating point serves it, thresholds by interpolation, a latch term from the kit's NMOS coefficient and the netlist's latch input pairs drawn with the sample's seed, and DNL and INL; until the top is drawn it runs on the front end's schematic (`runs/linearity.md`) |
+| linearity bench (`hakmatchcells.analysis.linearity`) | built; a command bench of `signoff/flash4.toml` on the cell named by `top` (flash4): a DC sweep of the preamplifier outputs with RST high and CLK low, folded so that one operating point serves it, thresholds by interpolation, a latch term from the kit's NMOS coefficient and the netlist's latch input pairs, times the latch factor of its corner, drawn with the sample's seed, and DNL and INL; until the top is drawn it runs on the front end's schematic (`runs/linearity.md`) |
 | our CMOS gates and flip-flop, encoder, converter top | not built yet |
 
 Everything that is not built or not met yet is listed in `signoff/pending`, one row each, with its reason.
@@ -34,6 +34,8 @@ make ci     # the tests: the own checks, pytest and signoff on both configuratio
 `python -m hakmatchcells.build NAME --out build` builds one reference instance, and `python -m hakmatchcells.checks centroid|dummies|ring|rules LAYOUT.gds` runs one own check.
 
 The linearity bench runs on the front end's schematic with `signoff sim signoff/flash4.toml linearity --schematic -D top=frontend`, and with `-D step=0.001` on a 1 mV sweep in place of the 10 mV one. `python -m hakmatchcells.analysis.linearity --against COARSE FINE` compares the DC thresholds of two such runs, run by run.
+
+The latch-alone Monte Carlo runs with `signoff sim runs/latch/study.toml latch --samples 200 --corner fast_hot` on the extracted latch, and with `--schematic -D latch=runs/latch/candidates/NAME.spice` on a candidate's netlist. `python3 -m hakmatchcells.analysis.offset SPEC_DIR EXTRACTED --samples 41-300` takes only some samples of an offset run.
 
 ## Own checks
 

@@ -2,6 +2,33 @@
 
 The offset bench (`xschem/tb_offset.sch`) holds comparator 1 of the converter (threshold -175 mV, VREFP 0.9625 V, VREFN 1.1375 V, input common mode 1.05 V). IBIAS (20 uA) feeds a reference of two diode-connected sg13_lv_nmos units of the tail size, and its gate line VBN biases the comparator's outputs-only tails, as in a slice. The bench finds the preamplifier's zero crossing from two operating points with RST high and CLK low, then searches the threshold by bisection over +-8 mV around it in 6 steps of one clock each (0.25 mV final interval), with CLK rising at 1.5 ns and Q read at 3.9 ns. A step that leaves Q between 0.3 and 0.9 V voids the run. The run keeps one mismatch draw throughout, which the own row offset_one_draw checks.
 
+## Second revision's latch
+
+From commit e26d2e5 the comparator holds the latch of the second revision (runs/latch/study.md, section The drawn latch): a StrongARM latch with input devices of 64/0.25 um (16 um2), cross-coupled pairs of 32/0.25 um (NMOS) and 16/0.25 um (PMOS), a tail of 4/0.25 um and reset devices of 4 um. `signoff run signoff/flash4.toml` at commit 0a07d9d (the same sources for the comparator, the latch and the bench as e26d2e5) gave these figures on 40 samples at each corner, seeds 1 to 40. Every sample decided at every step.
+
+| corner | offset sigma | offset range | preamplifier sigma | latch part sigma | gain | vbc_max_v | both tails |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | 1.59 mV | -3.73 to 3.34 mV | 1.69 mV | 0.79 mV | 2.70 to 2.80 | 0.245 to 0.256 V | 77.5 to 80.3 uA |
+| slow_cold | 1.11 mV | -2.75 to 2.32 mV | 1.30 mV | 0.55 mV | 3.58 to 3.74 | 0.254 to 0.267 V | 72.6 to 75.8 uA |
+| fast_hot | 2.32 mV | -5.33 to 5.14 mV | 2.27 mV | 1.17 mV | 1.96 to 2.02 | 0.235 to 0.243 V | 82.8 to 85.0 uA |
+
+offset_sigma (at most 4.0 mV) is met at every corner. The own row comparator_latch_part (at most 1.0 mV) is met at typ and slow_cold and missed at fast_hot, 1.17 mV against 2.28 mV with the first latch. Without mismatch the offsets are 0.128, 0.127 and 0.379 mV (comparator_offset_systematic, at most 0.5 mV). The preamplifier sigma at fast_hot differs from the first latch's run (2.27 against 2.59 mV) although the preamplifier is the same, because the kit draws its mismatch in the order of the netlist's devices and the extraction of the new latch has more of them, so that one seed gives other draws.
+
+The latch part correlates negatively with the preamplifier crossing, sample by sample (-0.36, -0.52 and -0.22 at typ, slow_cold and fast_hot, `python3 -m hakmatchcells.analysis.offset`). Part of what the bench calls the latch part is therefore a share of the preamplifier's own offset that the clocked threshold does not follow, not mismatch of the latch.
+
+Three drawings of the latch were taken through the comparator at fast_hot, where the row binds. None meets the row at fast_hot together with the 2.0 ns decision at slow_cold that the latch must keep:
+
+| latch | latch part at fast_hot | latch alone, slow_cold: sigma at its input, worst t1 of 40 | source |
+| --- | --- | --- | --- |
+| first latch, input devices of 8 um2 | 2.28 mV | 2.97 mV (schematic, 200 samples), 1.75 ns nominal extracted | runs/offset.md at commit cbf289f; runs/latch/study.md |
+| drawn latch, input devices of 16 um2, tail 4/0.25 um | 1.17 mV | 1.55 mV, 1.76 ns | this section |
+| input devices of 24 um2 (96/0.25 um, 48 fingers), tail 4/0.25 um | 0.97 mV | 1.47 mV, 2.08 ns | see below |
+| input devices of 24 um2, tail 6/0.25 um | 1.04 mV | 1.50 mV, 1.80 ns | see below |
+
+The two latches with 24 um2 input devices were built from commit cad16ba with only the generator's defaults and the schematic's sizes changed, and ran as `signoff sim signoff/flash4.toml offset --samples 40 --corner fast_hot` and `signoff sim runs/latch/study.toml latch --samples 40 --corner slow_cold`. They were not committed. The larger input pair lowers the latch alone's sigma at slow_cold by only 3 to 5% and draws about 20% more charge per clock (1.04 to 1.05 pC at slow_cold), because the cross-coupled pairs and the pair's own length mismatch set most of what is left. The spread of 40 samples is itself about 11% of a sigma, so the three fast_hot figures of 0.97 to 1.17 mV do not separate the drawings. The row stays open in signoff/pending with the drawn latch's 1.17 mV.
+
+The sections Commands to Sign-off below describe the comparator with the first latch, up to commit cbf289f. The sections Convergence and Cost are about the bench and hold for both latches.
+
 ## Commands
 
 At commit 794613b, on the extracted comparator (R and C; signoff extracts no wire resistance in a cell with npn13G2, see runs/comparator_wiring.md):

@@ -109,7 +109,7 @@ The one-instance-per-finger runs used the window of plus or minus 20 mV and a li
 
 With mismatch only in the input pair (every other device at `mm_ok=0`), double_tail gave 1.85 mV and strongarm_cross4 1.62 mV at fast_hot (40 samples), and with mismatch everywhere except the input pair double_tail gave 6.64 mV. The decision stage of the double tail therefore sets its offset. Its release devices compare FP and FN after a common-mode fall of about 0.6 V, and the input pair runs at an overdrive near 0.6 V behind a switch tail, so the input stage gains only about 2 before the decision stage fires. A current-limited tail lowers that overdrive, but the tail of 2/0.5 um gave 5.84 mV and 1.9 ns at fast_hot, and 1/0.5 um did not decide within the clock.
 
-## Choice
+## Choice among the schematic candidates
 
 The rule takes the candidate with the least offset that decides 1 mV within 2.0 ns at slow_cold and keeps 15 latches at or under 0.40 mA at 200 MHz (133 fC per latch and clock from VDD). No candidate meets the current clause, and neither does the present latch. The least charge of any row is the present schematic's 353 fC at slow_cold (1.09 mA for 15 latches), and the candidates draw 575 to 1444 fC (1.8 to 4.3 mA). The rule as written therefore picks no candidate, and the current budget (architecture, "Current budget", 100 fF switched per latch) must be revised or a latch of far less charge found before a pick can stand.
 
