@@ -136,6 +136,54 @@ Its devices (one instance per finger in the netlist, drawn as one device of ng f
 
 The small devices keep the present cell's single finger.
 
+## Sizing
+
+The schematic candidates left the rule without a pick, and the study gave three reasons why the latch's offset stays above its input pair's. We took these apart with short runs before drawing. Each ran 40 samples with the bench of commit d45e88b or later, `signoff sim runs/latch/study.toml latch --samples 40 --corner fast_hot --schematic -D latch=NETLIST`. The netlists were scratch copies of the present latch with changed sizes and are not committed, so the sizes are given here in full.
+
+- Mismatch by part. With `mm_ok=0` on every device but one group, the present latch's schematic (one instance per device) gave 1.57 mV from the input pair, 3.01 mV from the cross-coupled NMOS, 1.43 mV from the cross-coupled PMOS, 0.44 mV from the four reset devices, 0.42 mV from the first inverters and 0.31 mV from the second inverters and the SR latch, at the latch input. The cross-coupled NMOS, which stand in series with the input pair, set the offset.
+- Charge by branch. One nominal run of the present latch's schematic at tt, with the sources of the reset and cross-coupled PMOS taken to their own 1.2 V sources, drew 194 fC per clock through the reset devices of XP and XN, 112 fC through the cross-coupled PMOS, 50 fC through the reset devices of DP and DN and 69 fC through the rest. While CLK is low, TAIL rises to about the input common mode through the input pair, whose channel then empties; in the decision TAIL falls to near VSS and the channel fills again. The reset devices of XP and XN return that charge every clock, about 0.65 V times the gate capacitance of both input devices, so the charge grows with the input pair's area, and input devices of 12 to 16 um2 alone take more than the 133 fC of the rule.
+- Double tail. In a nominal run at fast_hot, FP less FN of the double tail reaches 2.3 to 2.7 mV for 1 mV of input and then falls back, because TAIL sits near 0.63 V behind the 1.05 V input common mode and the pair leaves saturation once FP falls below about 0.75 V. Sixteen sizings of the decision stage and of both tails (stage-1 tails of 1/0.25 to 4/0.25 um and 0.5/2 um, release devices of 1/0.5 to 8/0.5 um, cross-coupled pairs at 0.13 to 0.5 um, a 0.3/4 um bias device holding TAIL) gave 3.3 to 18 mV with mismatch in the decision stage alone, 4.1 to 10 mV with all mismatch, or did not decide within the clock. The first stage gains too little at this common mode to hide the decision stage.
+- StrongARM sizes, one instance per finger. With input devices of 64/0.25 um, cross-coupled NMOS of 16/0.5 um and PMOS of 8/0.5 um on 8 fingers, a tail of 2/0.5 um gave 1.93 mV, 1.62 ns and 711 fC, and of 1/0.5 um 1.78 mV and 2.63 ns. Larger cross-coupled pairs at 0.5 um (NMOS of 24/0.5 and 32/0.5 um, PMOS of 16/0.5 um) gave 1.65 to 1.74 mV at 1.8 to 2.5 ns, the fastest with a tail of 3/0.5 um and 1.0 pC. Cross-coupled pairs of 0.5 um length decide slowly because their gates load DP and DN.
+
+The drawing then went through these versions, each extracted by signoff and run 40 samples at fast_hot:
+
+| version | change | result |
+| --- | --- | --- |
+| commit 3e4059a | input 64/0.25 um (32 fingers), cross-coupled NMOS 16/0.5 um and PMOS 8/0.5 um (8 fingers), tail 2/0.5 um | every run failed: at 0.94 mV from the threshold DP and DN were still only 0.35 V apart at 3.9 ns, and 1 mV took 2.27 ns |
+| not committed | the same with a tail of 2/0.25 um | 13 of 40 runs failed, Q did not fall within the clock at the threshold less 1 mV; 1.98 mV over the rest |
+| not committed | cross-coupled pairs at 0.25 um (NMOS 32, PMOS 16 um on 16 fingers), reset devices of 1 um | every run failed: Q never fell at the threshold less 1 mV after a clock at plus 1 mV, because the reset devices no longer restored the larger nodes within the half clock, and the latch kept its last decision |
+| commit 497da44 | reset devices of 4 um | 1.80, 1.61 and 1.68 mV at fast_hot, slow_cold and typ, worst t1 1.77, 2.13 and 1.84 ns, 969, 815 and 881 fC |
+| commit e26d2e5 | tail of 4/0.25 um | drawn, below |
+
+## The drawn latch
+
+The latch of commit e26d2e5 is a StrongARM latch with these devices, laid out by the generator (`hakmatchcells/cells/latch.py`) and drawn by hand in `xschem/latch.sch`. It is 1588 um2, against 987 um2 before.
+
+| device | type | W / L (um) | ng |
+| --- | --- | --- | --- |
+| tail | sg13_lv_nmos | 4 / 0.25 | 2 |
+| input pair, each | sg13_lv_nmos | 64 / 0.25 (16 um2) | 32 |
+| cross-coupled NMOS, each | sg13_lv_nmos | 32 / 0.25 | 16 |
+| cross-coupled PMOS, each | sg13_lv_pmos | 16 / 0.25 | 16 |
+| reset devices of DP, DN, XP, XN, each | sg13_lv_pmos | 4 / 0.13 | 1 |
+| inverters, RST inverter and NAND SR latch | as before | | 1 |
+
+Each row below is 200 samples of the extracted latch, `signoff sim runs/latch/study.toml latch --samples 200 --corner CORNER`, with the sources of commit e26d2e5 (the runs started from commits eb8079e to 90294da, which change no source of the latch or the bench). The model is 1.379 mV for 64/0.25 um, and the charge is the mean of the row, with the largest in the current of 15 latches.
+
+| corner | samples | sigma at latch input | factor | at converter input | worst t1 | worst t12 | kickback | differential kickback | charge, mean | 15 latches at 200 MHz, worst | CLK charge | input C, CLK low / high |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+TYPROW
+| slow_cold | 200 of 200 | 1.71 mV | 1.24 | 0.47 mV | 1.80 ns | 1.45 ns | 303 mV | 9.1 mV | 858 fC | 2.62 mA | 91 fC | 116 / 234 fF |
+| fast_hot | 200 of 200 | 2.13 mV | 1.55 | 1.07 mV | 1.38 ns | 1.15 ns | 283 mV | 11.1 mV | 1068 fC | 3.26 mA | 95 fC | 118 / 231 fF |
+
+The input capacitance comes from `signoff sim runs/latch/study.toml input_capacitance -j 1` on the same extraction and includes the latch's own input feeds. With the load, 60 fF of collectors and at most 94.7 fF of the comparator's wiring outside the latch, the preamplifier pole is at most 1.01, 1.10 and 0.93 ns with CLK low at typ, slow_cold and fast_hot, and 1.45, 1.57 and 1.33 ns with CLK high.
+
+Against the rule, the drawn latch decides 1 mV within 1.80 ns at slow_cold on its extraction, and it misses the current clause as every candidate does: 15 latches draw 2.6 to 3.3 mA at 200 MHz, against 0.40 mA. It has about the offset of strongarm_cross4 at fast_hot (2.13 against 2.44 mV on that candidate's schematic), and decides in time where strongarm_cross4 did not. Input devices of 24 um2 lowered the sigma at slow_cold by only 3 to 5% in 40 samples and drew about 20% more charge (runs/offset.md, Second revision's latch), so the drawing keeps 16 um2.
+
+The charge is the latch's weakest figure. The first latch already drew 724 fC per clock at fast_hot on its extraction, 2.2 mA for 15 latches, and with 1.52 mA for the preamplifiers and 0.4 mA for the encoder and the clock buffers the converter's supply_current row (3.0 mA) cannot be met with either latch. The current budget of the plan must be redone before the converter top; a latch whose input pair keeps its channel between clocks, or a static gain stage before a small latch, are the directions that the charge breakdown above points to. Neither was tried here.
+
+The kickback on the preamplifier outputs is about 300 mV in common mode, and with a pole of about 1 ns it has decayed to about 8% of that when the next clock rises 2.5 ns later. The offset bench starts each step from an operating point, so it does not see a decision that lingers into the next one. The dynamic benches of the converter will.
+
 ## Not run
 
 - The extracted present latch ran 40 samples at fast_hot only (early signal) and nominal runs at the three corners. Its 200-sample runs were left out, because one costs about 25 minutes on three cores.
