@@ -477,3 +477,55 @@ def test_the_step_check_fails_on_a_garbled_table(tmp_path):
 def test_the_step_check_fails_on_an_empty_folder(tmp_path):
     with pytest.raises(linearity.LinearityError, match='no runs'):
         linearity.step_errors(str(tmp_path), str(tmp_path))
+
+
+# SOLVER FALLBACK
+FAKE_NGSPICE = '''#!/bin/sh
+if grep -q '^.options klu' "$2"; then
+  {klu_action}
+else
+  {default_action}
+fi
+'''
+FAILS = 'echo "Error: Transient op failed, timestep too small"; exit 1'
+OTHER_ERROR = 'echo "Error: unknown subckt: xdut"; exit 1'
+WRITES = 'echo "vd out" > sweep.txt; exit 0'
+
+
+def fake_ngspice(tmp_path, monkeypatch, klu_action, default_action):
+    bin_dir = tmp_path / 'bin'
+    bin_dir.mkdir()
+    script = bin_dir / 'ngspice'
+    script.write_text(FAKE_NGSPICE.format(klu_action=klu_action, default_action=default_action))
+    script.chmod(0o755)
+    monkeypatch.setenv('PATH', f'{bin_dir}:{os.environ["PATH"]}')
+    folder = tmp_path / 'run'
+    folder.mkdir()
+    return str(folder)
+
+
+def test_an_operating_point_that_fails_with_klu_runs_again_without_it(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, FAILS, WRITES)
+    sweep = linearity.simulate(folder, 'title\n.options klu\n.end\n', KIT)
+    assert open(sweep).read() == 'vd out\n'
+    assert '.options klu' not in open(os.path.join(folder, 'linearity_default.sp')).read()
+
+
+def test_a_fallback_that_fails_too_fails_the_bench(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, FAILS, FAILS)
+    with pytest.raises(linearity.LinearityError, match='Transient op failed'):
+        linearity.simulate(folder, 'title\n.options klu\n.end\n', KIT)
+
+
+def test_another_error_with_klu_is_not_run_again(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, OTHER_ERROR, WRITES)
+    with pytest.raises(linearity.LinearityError, match='unknown subckt'):
+        linearity.simulate(folder, 'title\n.options klu\n.end\n', KIT)
+    assert not os.path.exists(os.path.join(folder, 'linearity_default.sp'))
+
+
+def test_a_deck_without_klu_is_not_run_twice(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, WRITES, FAILS)
+    with pytest.raises(linearity.LinearityError, match='Transient op failed'):
+        linearity.simulate(folder, 'title\n.end\n', KIT)
+    assert not os.path.exists(os.path.join(folder, 'linearity_default.sp'))

@@ -18,6 +18,8 @@ STEP = 0.01
 # one output at one input, rising leg against falling leg; ngspice's default reltol of 1e-3 lets each
 # solution of a node near 1 V sit up to about 1 mV off, so a smaller difference is the solver's tolerance
 AGREEMENT = 1e-3       # V
+KLU = '.options klu\n'
+OPERATING_POINT_FAILED = re.compile(r'op failed|timestep too small|no convergence', re.I)
 
 # BENCH
 COMMON_MODE = 1.05
@@ -297,14 +299,29 @@ def simulate(folder, text, kit):
     if os.path.exists(sweep):
         os.remove(sweep)
     environment = dict(os.environ, PDK='ihp-sg13g2', OMP_NUM_THREADS='1')
-    with open(os.path.join(folder, 'ngspice.log'), 'w') as log:
-        status = subprocess.run([ngspice, '-b', 'linearity.sp'], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    errors = run_deck(ngspice, folder, 'linearity.sp', environment)
+    if errors and any(OPERATING_POINT_FAILED.search(error) for error in errors) and KLU in text:
+        # KLU failed the operating point of one fast_hot sample of the front end where the default
+        # solver converged; the sweep is the same circuit, so it runs again without KLU
+        with open(os.path.join(folder, 'linearity_default.sp'), 'w') as target:
+            target.write(text.replace(KLU, ''))
+        errors = run_deck(ngspice, folder, 'linearity_default.sp', environment)
+    if errors:
+        raise LinearityError(errors[0])
+    return sweep
+
+
+def run_deck(ngspice, folder, deck, environment):
+    """ngspice on one deck, with its log beside it; the errors, or none."""
+    log_path = os.path.join(folder, deck.replace('.sp', '.log'))
+    with open(log_path, 'w') as log:
+        status = subprocess.run([ngspice, '-b', deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 env=environment).returncode
-    with open(os.path.join(folder, 'ngspice.log')) as log:
+    with open(log_path) as log:
         errors = [line.strip() for line in log if re.match(r'\s*error', line, re.I)]
     if status or errors:
-        raise LinearityError(f'ngspice exited with {status}' + (f': {errors[0]}' if errors else ''))
-    return sweep
+        return [f'ngspice exited with {status}' + (f': {errors[0]}' if errors else '')] + errors
+    return []
 
 
 def seed_of(text):
