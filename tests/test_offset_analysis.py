@@ -193,3 +193,21 @@ def test_too_few_samples_is_an_error(tmp_path, capsys):
 
 def test_missing_runs_is_an_error(tmp_path, capsys):
     assert offset.main([str(tmp_path), netlist(tmp_path), '--kit', KIT]) == 2
+
+
+def test_one_corner_alone_needs_only_its_samples(tmp_path):
+    spec = runs(tmp_path)
+    for name in ('typ', 'slow_cold'):
+        for folder in (tmp_path / 'spec' / 'offset').glob(f'{name}_sample_*'):
+            for log in folder.iterdir():
+                log.unlink()
+            folder.rmdir()
+    _, _, _, corners = offset.compare(spec, netlist(tmp_path), KIT, factors(tmp_path), only='fast_hot')
+    assert [corner.name for corner in corners] == ['fast_hot']
+    with pytest.raises(offset.OffsetError, match='0 samples at typ'):
+        offset.compare(spec, netlist(tmp_path), KIT, factors(tmp_path))
+
+
+def test_an_unknown_corner_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        offset.main([runs(tmp_path), netlist(tmp_path), '--kit', KIT, '--corner', 'nocorner'])

@@ -156,11 +156,13 @@ def correlation(first, second):
     return products / spread if spread else 0.0
 
 
-def compare(spec_dir, netlist, kit, factors=FACTORS, numbers=None):
+def compare(spec_dir, netlist, kit, factors=FACTORS, numbers=None, only=None):
     units, area = devices(netlist)
     coefficient = vt_coefficient(kit)
     corners = []
     for name, temp in CORNERS.items():
+        if only and name != only:
+            continue
         samples = sample_figures(spec_dir, name, numbers)
         if len(samples) < 2:
             raise OffsetError(f'{name}: {len(samples)} samples numbered {numbers}; a sigma needs two or more')
@@ -209,10 +211,11 @@ def main(argv=None):
     parser.add_argument('--kit', default=os.path.join(os.environ.get('PDK_ROOT', ''), 'ihp-sg13g2'))
     parser.add_argument('--factors', default=FACTORS, help='latch factor per corner (default: the committed table)')
     parser.add_argument('--samples', type=sample_range, help='only the samples numbered FIRST-LAST')
+    parser.add_argument('--corner', choices=list(CORNERS), help='only this corner')
     args = parser.parse_args(argv)
     try:
         units, area, coefficient, corners = compare(args.spec_dir, args.netlist, args.kit, args.factors,
-                                                    args.samples)
+                                                    args.samples, args.corner)
     except OffsetError as error:
         print(f'ERROR offset: {error}')
         return 2

@@ -27,6 +27,18 @@ Three drawings of the latch were taken through the comparator at fast_hot, where
 
 The two latches with 24 um2 input devices were built from commit cad16ba with only the generator's defaults and the schematic's sizes changed, and ran as `signoff sim signoff/flash4.toml offset --samples 40 --corner fast_hot` and `signoff sim runs/latch/study.toml latch --samples 40 --corner slow_cold`. They were not committed. The larger input pair lowers the latch alone's sigma at slow_cold by only 3 to 5% and draws about 20% more charge per clock (1.04 to 1.05 pC at slow_cold), because the cross-coupled pairs and the pair's own length mismatch set most of what is left. The spread of 40 samples is itself about 11% of a sigma, so the three fast_hot figures of 0.97 to 1.17 mV do not separate the drawings. The row stays open in signoff/pending with the drawn latch's 1.17 mV.
 
+### 300 samples at fast_hot
+
+`signoff sim signoff/flash4.toml offset --samples 300 --corner fast_hot -j 3 --out DIR` at commit eb8079e (the latch and the bench of e26d2e5) ran every sample to the end. `python3 -m hakmatchcells.analysis.offset DIR/spec DIR/netlists/comparator.spice --corner fast_hot --samples FIRST-LAST` gives, with the latch factor 1.55 of the latch alone at fast_hot:
+
+| samples | offset sigma | preamplifier sigma | latch part sigma | latch part, hand | correlation of preamplifier and latch part |
+| --- | --- | --- | --- | --- | --- |
+| 1 to 40 | 2.32 mV | 2.27 mV | 1.17 mV | 1.07 mV | -0.22 |
+| 41 to 300 | 1.96 mV | 2.03 mV | 1.02 mV | 1.07 mV | -0.31 |
+| 1 to 300 | 2.02 mV | 2.07 mV | 1.04 mV | 1.07 mV | -0.30 |
+
+Samples 1 to 40 are those of the signoff run, sample for sample. They lie high in both parts by chance, as with the first latch (2.59 mV on seeds 1 to 40 against 2.71 mV on 41 to 300 there). Over 300 samples the latch part is 1.04 mV, 0.97 times the latch factor times the input-pair model over the gain, so the factor measured on the latch alone holds in the slice. The HBT hand figure is 1.98 mV, and the preamplifier measures 2.03 mV on samples 41 to 300.
+
 The sections Commands to Sign-off below describe the comparator with the first latch, up to commit cbf289f. The sections Convergence and Cost are about the bench and hold for both latches.
 
 ## Commands

@@ -172,7 +172,7 @@ Each row below is 200 samples of the extracted latch, `signoff sim runs/latch/st
 
 | corner | samples | sigma at latch input | factor | at converter input | worst t1 | worst t12 | kickback | differential kickback | charge, mean | 15 latches at 200 MHz, worst | CLK charge | input C, CLK low / high |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-TYPROW
+| typ | 200 of 200 | 1.89 mV | 1.37 | 0.69 mV | 1.50 ns | 1.25 ns | 303 mV | 9.8 mV | 938 fC | 2.87 mA | 93 fC | 117 / 236 fF |
 | slow_cold | 200 of 200 | 1.71 mV | 1.24 | 0.47 mV | 1.80 ns | 1.45 ns | 303 mV | 9.1 mV | 858 fC | 2.62 mA | 91 fC | 116 / 234 fF |
 | fast_hot | 200 of 200 | 2.13 mV | 1.55 | 1.07 mV | 1.38 ns | 1.15 ns | 283 mV | 11.1 mV | 1068 fC | 3.26 mA | 95 fC | 118 / 231 fF |
 
