@@ -4,6 +4,20 @@ The linearity bench (`linearity` in signoff/flash4.toml, `python3 -m hakmatchcel
 
 The front end is the generated schematic xschem/frontend.sch: the 16-segment ladder from VREFN (0.95 V) to VREFP (1.15 V), the 15 comparator slices of the drawn comparator's schematic, and one tail reference of two diode-connected 4/2 um units on IBIAS (20 uA) whose gate line biases every tail. Comparator k takes taps k and 16 - k. The input common mode is 1.05 V.
 
+## With the second revision's latch
+
+The front end's schematic holds the comparator of commit e26d2e5 with the second revision's latch (runs/latch/study.md, The drawn latch). Its input devices are 16 um2, so the loop's input-pair model is 1.379 mV, and the loop now multiplies it by the latch factor of its corner (`hakmatchcells/analysis/latch_factors.csv`: 1.371, 1.242 and 1.548 at typ, slow_cold and fast_hot), measured on the latch alone. `signoff sim signoff/flash4.toml linearity --schematic -D top=frontend --samples 40 --corner CORNER -j 3` gave, over seeds 1 to 40:
+
+| corner | commit | dnl worst | inl worst |
+| --- | --- | --- | --- |
+| typ | 5561105 | 0.377 LSB (sample 36) | 0.225 LSB (sample 18) |
+| slow_cold | fb1c312 | 0.281 LSB | 0.169 LSB |
+| fast_hot | a842f36 | 0.530 LSB (sample 36) | 0.311 LSB (sample 18) |
+
+The dnl row is still missed at fast_hot in sample 36 alone, as it was with the first latch (0.516 LSB), and the inl row is met. The latch term is now measured rather than modelled, and it grew at fast_hot from 0.98 to 1.07 mV at the converter input, while the latch itself became smaller. Sample 36 is set by its preamplifiers, which the averaging network of the second revision is to reduce.
+
+At fast_hot sample 16 and typ sample 7 the operating point of the sweep failed with KLU ("Transient op failed, timestep too small") and converged with ngspice's default solver. From commit a842f36 the bench runs the deck once more without KLU when the operating point fails, and keeps the logs of both runs. The slow_cold run predates that commit and needed no second run.
+
 ## Commands
 
 At commit 82e4c86:
