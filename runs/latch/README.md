@@ -1,5 +1,7 @@
 # Latch decisions at tt and slow_cold
 
+This report covers the first latch, up to commit 19a0432 and its tail study. The latch of the second revision, with input devices of 16 um2, and the Monte Carlo of the latch alone are in study.md beside this file.
+
 The decks beside this file clock the latch cell at 200 MHz with a 1.0 V input common mode, VDD at 1.2 V and 5 fF on Q and on QB. The input steps while CLK is low. Each deck takes a corner file and a netlist file after it on the ngspice command line:
 
 | file | holds |
