@@ -29,6 +29,8 @@ CI for that state (`make`, then `make ci`, which builds again, runs the own chec
 
 CI for the state of commit 68aff11, `.ci/run` on a clean clone with an empty HOME, took 339 s wall and 2157 core-s (36 core-minutes) on this machine: pytest (449 tests), the own checks, the primitives configuration and the flash4 configuration with the offset bench and its fault, and the offset analysis. On 2 cores that is about 18 minutes. In a fresh clone at the same commit, `make views netlists` took 8.0 core-s, `make check` 8.8 and pytest 23.3 core-s (0.7 core-minutes together). At commit 6dff906, with the ladder (drc, lvs, pex and its bench at three corners) and 521 tests, the same took 316 s wall and 2010 core-s (34 core-minutes). The linearity bench does not run in CI yet, because the converter top that it sweeps has no schematic.
 
+With the second revision's latch, CI at commit 05f962a (`.ci/run` on a clean clone with an empty HOME, under `/usr/bin/time -v`) took 496 s wall and 3339 core-s (55.6 core-minutes): 583 tests, the own checks, both configurations and the offset analysis. The flash4 spec group took 390 s wall. Against 2171 core-s at commit 73ac1be, the difference of about 1170 core-s lies almost all in the offset bench, whose comparator now holds a latch of about twice the devices and fingers, so one offset run costs about 23 core-s instead of 13.9. That figure is inferred from the two totals, not measured run by run. The linearity bench does not run in CI yet.
+
 ## Stand-in with the drawn comparator's slice
 
 runs/simulation_cost.md measures the 15-slice stand-in with the first latch. Its variant n12r (item 8 of `runs/standin/standin.py`) takes the loads (rppd 3 by 21 um) and the latch of the drawn comparator: 39 MOS in each latch with the two inverters on each output, the 2/0.25 um tail, the 32/0.25 um input pair and the 8/0.5 um cross-coupled pairs. It was run at commit cbf289f, three times for each case, with the median taken, while other work shared the machine:
@@ -52,22 +54,22 @@ The architecture (Verification, CI budget) sets 120 core-minutes, 60 minutes on 
 | make (layouts, netlists), own checks and pytest | measured, this state | 0.7 | 0.7 | 0.7 |
 | DRC, LVS and extraction of both configurations | measured, this state; plan 16 with the ladder, encoder and top | 16 | 16 | 16 |
 | primitive benches and faults | measured at commit 68565d6 | 2.7 | 2.7 | 2.7 |
-| offset, 123 runs, and its fault | measured at commit 73ac1be, 13.9 core-s a run | 29.3 | 29.3 | 29.3 |
+| offset, 123 runs, and its fault | inferred from CI at commit 05f962a, about 23 core-s a run with the second revision's latch (13.9 at commit 73ac1be) | 48 | 48 | 48 |
 | linearity, 120 runs of the folded DC sweep with mismatch | measured on the front end's schematic | 11.4 | 11.4 | 11.4 |
 | ramps, ramp200 and sine, 130 periods at three corners | measured on the stand-in | 72.9 | 25.5 | 25.5 |
 | faults: two DNL reruns of the linearity bench | twice the linearity line, or twice its typ runs | 22.8 | 22.8 | 7.6 |
 | faults: two LVS reruns and two own checks | plan | 10 | 10 | 10 |
-| total | | 166 | 119 | 104 |
+| total | | 185 | 138 | 123 |
 
 ## Device count
 
-At n = 12 units per side, CI stays within 120 core-minutes only with both cuts: a largest time step of 50 ps in the dynamic benches, and the two DNL faults run at the typical corner only. It then comes to about 104 core-minutes with the linearity bench at its cost on the front end's schematic, 16 to spare, which the extracted front end will take a part of. With the benches as planned it comes to about 119 core-minutes at a 50 ps step and 166 at 10 ps, and no device count closes it. The DC side alone, the offset bench, the linearity bench and its two fault reruns, is about 64 core-minutes, and the DC sweeps hardly depend on the HBT count (runs/simulation_cost.md: a DC sweep costs 3 to 7 core-s in every variant). Scaled by the per-period costs of runs/simulation_cost.md at a 10 ps step, the transient line at 50 ps would be about 20 core-minutes at n = 8 and 30 at n = 16, against 25.5 at n = 12. n = 16 would therefore take the cut budget over 120 unless the third cut below also comes. n = 8 would save about 5 to 7 core-minutes, but the HBT part of the offset grows by sqrt(12/8), to a total at fast_hot of about 2.6 mV by the hand figures of runs/offset.md and about 3.3 mV with the latch part that the bench measured there, which leaves offset_sigma (4.0 mV) and the DNL row little room. We keep n = 12, which meets offset_sigma with 1.4 mV of margin at fast_hot (runs/offset.md).
+At n = 12 units per side and with the second revision's latch, CI no longer stays within 120 core-minutes even with both cuts: a largest time step of 50 ps in the dynamic benches and the two DNL faults at the typical corner only bring it to about 123 core-minutes with the linearity bench at its cost on the front end's schematic, and the extracted front end will cost more. With the benches as planned it comes to about 138 core-minutes at a 50 ps step and 185 at 10 ps. The offset bench's operating points (cut 3 below) are now the largest single saving left, since the latch doubled its cost. The DC side alone, the offset bench, the linearity bench and its two fault reruns, is about 82 core-minutes, and the DC sweeps hardly depend on the HBT count (runs/simulation_cost.md: a DC sweep costs 3 to 7 core-s in every variant). Scaled by the per-period costs of runs/simulation_cost.md at a 10 ps step, the transient line at 50 ps would be about 20 core-minutes at n = 8 and 30 at n = 16, against 25.5 at n = 12. n = 16 would therefore take the cut budget over 120 unless the third cut below also comes. n = 8 would save about 5 to 7 core-minutes, but the HBT part of the offset grows by sqrt(12/8), to a total at fast_hot of about 2.6 mV by the hand figures of runs/offset.md and about 3.3 mV with the latch part that the bench measured there, which leaves offset_sigma (4.0 mV) and the DNL row little room. We keep n = 12, which meets offset_sigma with 1.4 mV of margin at fast_hot (runs/offset.md).
 
 We propose these cuts, in this order, for the issues that build the linearity bench and the top:
 
 1. State a largest time step of 50 ps in every dynamic bench, once the extracted top confirms that the decisions and the aperture delay do not move (at typ the stand-in's decision moved by 1 ps).
 2. Run the two DNL faults at one corner. signoff simulates a fault's row alone at all its corners; the row holds at typical, slow_cold and fast_hot, so this needs a fault bench of our own at typ (a copy of the linearity bench with one corner), or signoff support, which we have not asked for.
-3. Make the offset bench's operating points cheaper. KLU, one continuous transient and a search without resets did not bring a run to 7.5 core-s (runs/offset.md, Cost); KLU voided 9 fast_hot samples on this comparator and is worth trying again only on the new latch.
+3. Make the offset bench's operating points cheaper. KLU, one continuous transient and a search without resets did not bring a run to 7.5 core-s on the first latch (runs/offset.md, Cost); KLU voided 9 fast_hot samples on that comparator and was not tried on the new latch.
 4. Fewer ramp periods (ramps and ramp200 hold about 63 of the 130), at 0.17 core-minutes per period cut from all three corners at 50 ps.
 
 The row hakmatchcells:row:ci_budget stays in signoff/pending until the converter's CI is measured within 120 core-minutes.
