@@ -205,8 +205,9 @@ of ``signoff/pending`` that holds it is named.
      - partly covered: ``runs/offset.md`` (Cost) measured 13.9 core-s a run at commit 73ac1be and
        three cuts. KLU voided 9 fast_hot samples, one continuous transient moved offsets by 0.25 mV
        because the latch's tail node keeps the previous clock's state, and setting the input without
-       a reset saved nothing measurable. Most of the time is spent in the operating points. One run
-       stays above the 7.5 core-s of the second revision, pending as
+       a reset saved nothing measurable. Most of the time is spent in the operating points. With the
+       second revision's latch one run costs about 23 core-s (``runs/budget.md``), above the 7.5
+       core-s of the second revision, pending as
        ``hakmatchcells:row:offset_bench_cost``
    * - S4
      - The drawn 32/0.25 um input pair alone gives 1.95 mV at the latch input, 0.98 to 1.15 mV at
