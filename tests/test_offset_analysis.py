@@ -50,7 +50,7 @@ def factors(tmp_path, table=FACTORS):
 
 
 def hand(corner, units=12, area=8.0, gain=2.0):
-    """HBT part and latch part by hand."""
+    """Hand figures of the HBT part and the latch part."""
     vt = 8.617333262e-5 * (offset.CORNERS[corner] + 273.15) * 1e3
     return 2 * vt * 0.1 / math.sqrt(units), FACTORS[corner] * math.sqrt(2) * 3.9 / math.sqrt(area) / gain
 

@@ -122,7 +122,7 @@ Each attempt below ran as `signoff sim signoff/flash4.toml offset --samples 40 -
 
 The target of 7.5 core-s a run is not reached. Only the last attempt kept every offset, and the difference between its 12.7 core-s and the reference's 13.9 lies within the spread that the load gave. In pairs of runs of one sample on the same extraction, the reference deck and the deck without resets started together, the two took 8.9 and 5.7, 5.1 and 6.9 core-s at typ (samples 1 and 2), 24.4 and 24.8, 29.6 and 30.2 at slow_cold, and 12.7 and 10.7 at fast_hot (sample 1), with the same offsets. The bench therefore keeps its search as it was, at about 14 core-s a run, the best measured cost that keeps every offset.
 
-A profile of slow_cold sample 1 (ngspice's `rusage` after each analysis, the reference deck run by hand) shows where the time goes. Each operating point from nothing takes 640 to 2500 Newton iterations at slow_cold, since gmin stepping converges slowly there, and some of the transients' own operating points fall back to true gmin stepping and source stepping. The six transients themselves take about 210 iterations each. At typ an operating point takes about 100 iterations. The operating points, not the clocks, therefore set the cost, most of it at slow_cold and fast_hot.
+A profile of slow_cold sample 1 (ngspice's `rusage` after each analysis, the reference deck run outside signoff) shows where the time goes. Each operating point from nothing takes 640 to 2500 Newton iterations at slow_cold, since gmin stepping converges slowly there, and some of the transients' own operating points fall back to true gmin stepping and source stepping. The six transients themselves take about 210 iterations each. At typ an operating point takes about 100 iterations. The operating points, not the clocks, therefore set the cost, most of it at slow_cold and fast_hot.
 
 - KLU solved the first operating point of slow_cold sample 1 in a tenth of the iterations, but over the whole run it voided 9 of the 40 fast_hot samples (transient operating point failed, timestep too small) and changed 5 more fast_hot offsets by up to 3.375 mV, with their preamplifier figures. The bench keeps the default solver.
 - The continuous transient (runs/offset_cost/continuous.spice) solves one operating point for the search. Between clocks, `stop when time > t` halts it while CLK is low, `alter` sets Vd, and `resume` goes on. RST is high for 16 ns before each clock and falls 1 ns before it, as in the reference. At slow_cold sample 1, PAP - PAN at each clock edge was within 2 uV of the reference's (0.6 uV at the input), but the latch decided 30 to 130 ps sooner or later after the edge where both decided the same way. The latch's tail node floats while CLK is low, and in the continuous transient it starts each decision from where the previous one left it (0.74 V at the second edge, probed in a copy of the deck) and not from its DC value (0.99 V). The threshold moves by a different amount in each sample. Because a changed decision moves the offset by exactly one final interval (0.25 mV), a limit of 0.1 mV asks for the same decision at every step, and a change of the threshold by d mV changes a sample with a probability of about 8 d. The 8 and 13 changed samples of typ and slow_cold therefore point to changes of some tens of uV. At typ the continuous transient also costs more than the reference, because 16 ns of settling per clock cost more than an operating point there.

@@ -157,7 +157,7 @@ The drawing then went through these versions, each extracted by signoff and run 
 
 ## The drawn latch
 
-The latch of commit e26d2e5 is a StrongARM latch with these devices, laid out by the generator (`hakmatchcells/cells/latch.py`) and drawn by hand in `xschem/latch.sch`. It is 1588 um2, against 987 um2 before.
+The latch of commit e26d2e5 is a StrongARM latch with these devices, laid out by the generator (`hakmatchcells/cells/latch.py`), with the hand-written schematic `xschem/latch.sch`. It is 1588 um2, against 987 um2 before.
 
 | device | type | W / L (um) | ng |
 | --- | --- | --- | --- |
