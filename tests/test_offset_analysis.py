@@ -211,3 +211,8 @@ def test_one_corner_alone_needs_only_its_samples(tmp_path):
 def test_an_unknown_corner_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         offset.main([runs(tmp_path), netlist(tmp_path), '--kit', KIT, '--corner', 'nocorner'])
+
+
+def test_an_unknown_corner_is_an_error_in_the_comparison_too(tmp_path):
+    with pytest.raises(offset.OffsetError, match='nocorner: not a corner'):
+        offset.compare(runs(tmp_path), netlist(tmp_path), KIT, factors(tmp_path), only='nocorner')

@@ -157,6 +157,8 @@ def correlation(first, second):
 
 
 def compare(spec_dir, netlist, kit, factors=FACTORS, numbers=None, only=None):
+    if only is not None and only not in CORNERS:
+        raise OffsetError(f'{only}: not a corner of {", ".join(CORNERS)}')
     units, area = devices(netlist)
     coefficient = vt_coefficient(kit)
     corners = []
@@ -164,8 +166,6 @@ def compare(spec_dir, netlist, kit, factors=FACTORS, numbers=None, only=None):
         if only and name != only:
             continue
         samples = sample_figures(spec_dir, name, numbers)
-        if len(samples) < 2:
-            raise OffsetError(f'{name}: {len(samples)} samples numbered {numbers}; a sigma needs two or more')
         factor = latch_factor(factors, name)
         vt_mv = BOLTZMANN_OVER_Q * (temp + 273.15) * 1e3
         hbt = 2 * vt_mv * AREA_SIGMA / math.sqrt(units)
