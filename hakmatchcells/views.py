@@ -177,6 +177,7 @@ class Generated:
     schematic: str
     units: list
     ports: list
+    pins: dict = field(default_factory=dict)   # pin name -> (x, y) in nm, for a row cell
 
 
 def generated(layout, cell, netlist, left, right, units, schematic_dir=None):
