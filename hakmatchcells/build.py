@@ -4,7 +4,7 @@ import os
 import sys
 
 from .blocks import comparator, frontend
-from .cells import latch
+from .cells import cmos, latch
 from .primitives import mirror, pair, segments
 
 REFERENCE = {
@@ -18,6 +18,12 @@ REFERENCE = {
     'rppd_array': (segments.rppd_array, dict(mode='separate', units=2, pattern='ABBA')),
     'rppd_array_series': (segments.rppd_array, dict(mode='series', segments=8)),
     'latch': (latch.latch, {}),
+    'inverter': (cmos.inverter, {}),
+    'nand2': (cmos.nand2, {}),
+    'nor2': (cmos.nor2, {}),
+    'maj3': (cmos.maj3, {}),
+    'xor2': (cmos.xor2, {}),
+    'dff': (cmos.dff, {}),
 
     # 12 units per side, and loads of about 3.7 kOhm, short enough that 80 uA steered into one load
     # leaves at most 0.3 V of collector-base forward bias at slow_cold
