@@ -5,10 +5,10 @@ export PDK = ihp-sg13g2
 
 BUILD := build
 PRIMITIVES := npn_pair npn_pair_r4 npn_pair_nx2 nmos_mirror nmos_mirror_vbn rppd_array rppd_array_series
-CELLS := latch inverter nand2 nor2 maj3 xor2 dff
+CELLS := latch inverter nand2 nor2 maj3 xor2 dff encoder
 BLOCKS := comparator ladder
 COLUMNS := frontend
-SCHEMATICS := npn_pair nmos_mirror rppd_array latch comparator ladder frontend inverter nand2 nor2 maj3 xor2 dff
+SCHEMATICS := npn_pair nmos_mirror rppd_array latch comparator ladder frontend inverter nand2 nor2 maj3 xor2 dff encoder
 BENCHES := tb_pair tb_mirror tb_segments tb_offset tb_ladder tb_latch
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 

@@ -3,7 +3,7 @@ import argparse
 import os
 import sys
 
-from .blocks import comparator, frontend
+from .blocks import comparator, encoder, frontend
 from .cells import cmos, latch
 from .primitives import mirror, pair, segments
 
@@ -24,6 +24,7 @@ REFERENCE = {
     'maj3': (cmos.maj3, {}),
     'xor2': (cmos.xor2, {}),
     'dff': (cmos.dff, {}),
+    'encoder': (encoder.encoder, {}),
 
     # 12 units per side, and loads of about 3.7 kOhm, short enough that 80 uA steered into one load
     # leaves at most 0.3 V of collector-base forward bias at slow_cold

@@ -1,0 +1,81 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -10 60 -10 60 360 -60 360 -60 -10 {}
+L 7 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=Q01 dir=inout sim_pinnumber=1}
+T {Q01} -55 6 0 0 0.2 0.2 {}
+L 7 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=Q02 dir=inout sim_pinnumber=2}
+T {Q02} -55 26 0 0 0.2 0.2 {}
+L 7 -80 50 -60 50 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=Q03 dir=inout sim_pinnumber=3}
+T {Q03} -55 46 0 0 0.2 0.2 {}
+L 7 -80 70 -60 70 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=Q04 dir=inout sim_pinnumber=4}
+T {Q04} -55 66 0 0 0.2 0.2 {}
+L 7 -80 90 -60 90 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=Q05 dir=inout sim_pinnumber=5}
+T {Q05} -55 86 0 0 0.2 0.2 {}
+L 7 -80 110 -60 110 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=Q06 dir=inout sim_pinnumber=6}
+T {Q06} -55 106 0 0 0.2 0.2 {}
+L 7 -80 130 -60 130 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=Q07 dir=inout sim_pinnumber=7}
+T {Q07} -55 126 0 0 0.2 0.2 {}
+L 7 -80 150 -60 150 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=Q08 dir=inout sim_pinnumber=8}
+T {Q08} -55 146 0 0 0.2 0.2 {}
+L 7 -80 170 -60 170 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=Q09 dir=inout sim_pinnumber=9}
+T {Q09} -55 166 0 0 0.2 0.2 {}
+L 7 -80 190 -60 190 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=Q10 dir=inout sim_pinnumber=10}
+T {Q10} -55 186 0 0 0.2 0.2 {}
+L 7 -80 210 -60 210 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=Q11 dir=inout sim_pinnumber=11}
+T {Q11} -55 206 0 0 0.2 0.2 {}
+L 7 -80 230 -60 230 {}
+B 5 -82.5 227.5 -77.5 232.5 {name=Q12 dir=inout sim_pinnumber=12}
+T {Q12} -55 226 0 0 0.2 0.2 {}
+L 7 -80 250 -60 250 {}
+B 5 -82.5 247.5 -77.5 252.5 {name=Q13 dir=inout sim_pinnumber=13}
+T {Q13} -55 246 0 0 0.2 0.2 {}
+L 7 -80 270 -60 270 {}
+B 5 -82.5 267.5 -77.5 272.5 {name=Q14 dir=inout sim_pinnumber=14}
+T {Q14} -55 266 0 0 0.2 0.2 {}
+L 7 -80 290 -60 290 {}
+B 5 -82.5 287.5 -77.5 292.5 {name=Q15 dir=inout sim_pinnumber=15}
+T {Q15} -55 286 0 0 0.2 0.2 {}
+L 7 -80 310 -60 310 {}
+B 5 -82.5 307.5 -77.5 312.5 {name=CLK dir=inout sim_pinnumber=16}
+T {CLK} -55 306 0 0 0.2 0.2 {}
+L 7 -80 330 -60 330 {}
+B 5 -82.5 327.5 -77.5 332.5 {name=RST dir=inout sim_pinnumber=17}
+T {RST} -55 326 0 0 0.2 0.2 {}
+L 7 80 10 60 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=D3 dir=inout sim_pinnumber=18}
+T {D3} 55 6 0 1 0.2 0.2 {}
+L 7 80 30 60 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=D2 dir=inout sim_pinnumber=19}
+T {D2} 55 26 0 1 0.2 0.2 {}
+L 7 80 50 60 50 {}
+B 5 77.5 47.5 82.5 52.5 {name=D1 dir=inout sim_pinnumber=20}
+T {D1} 55 46 0 1 0.2 0.2 {}
+L 7 80 70 60 70 {}
+B 5 77.5 67.5 82.5 72.5 {name=D0 dir=inout sim_pinnumber=21}
+T {D0} 55 66 0 1 0.2 0.2 {}
+L 7 80 90 60 90 {}
+B 5 77.5 87.5 82.5 92.5 {name=VDD dir=inout sim_pinnumber=22}
+T {VDD} 55 86 0 1 0.2 0.2 {}
+L 7 80 110 60 110 {}
+B 5 77.5 107.5 82.5 112.5 {name=VSS dir=inout sim_pinnumber=23}
+T {VSS} 55 106 0 1 0.2 0.2 {}
+T {@symname} 0 365 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -25 0 0 0.2 0.2 {hcenter=true}
