@@ -29,7 +29,7 @@ STOP = 5.5e-9
 CLEAR_EDGE = 3.0e-9        # CLR rises here while CLK is low and Q is high
 LOAD = 5e-15               # on Q, with one inverter of the sketch's sizes
 STEP = 5e-12
-MEASURE_ERROR = re.compile(r'^\s*error:\s*measure\b|^\s*meas tran .* failed!', re.I)
+MEASURE_ERROR = re.compile(r'\s*error:\s*measure\b', re.I)
 
 
 class TimingError(Exception):
