@@ -1,0 +1,41 @@
+# D flip-flop timing
+
+Every figure in this report is of a schematic sketch of the flip-flop's topology (`dff_sketch.spice` beside this file), not of the drawn cell, which is not on main yet. The sketch holds the 26 transistors of the planned topology with NMOS of 0.5/0.13 um and PMOS of 1.0/0.13 um throughout. The same command runs on the extracted netlist of the drawn cell once `signoff extract signoff/flash4.toml dff` can write it.
+
+## Bench
+
+The flip-flop is driven by ideal sources at 1.2 V, with 50 ps edges (0 to 100%) on D, CLK and CLR. Q carries 5 fF and the input of one inverter of the sketch's sizes. CLR clears the flip-flop at the start and falls at 0.3 ns. A first rising edge of CLK at 0.5 ns takes the old value of D. CLK falls at 2.0 ns, and the measured rising edge comes at 4.0 ns. Times are taken at 50% of VDD. Each case is one transient of 5.5 ns with a 5 ps step, run by ngspice with one thread.
+
+| figure | definition |
+| --- | --- |
+| clock to Q | CLK rising to Q, with D at the new value 1.5 ns before the edge |
+| setup | the least time from D to CLK at which Q takes the new value and clock to Q grows by no more than 10% over its long-setup value |
+| hold | the least time from CLK to D taking the old value again at which the same criterion holds, with 1.5 ns of setup |
+| clear to Q | CLR rising to Q falling, with Q high and CLK low |
+
+Setup and hold are found by bisection in 10 steps, setup from -100 to 400 ps and hold from -200 to 300 ps, so both are resolved to 0.49 ps. The bisection fails where the bracket's upper end does not pass or its lower end does, so a limit outside the bracket is never reported as the bracket's end. Every case checks that Q holds the old value just before the edge, and a run that fails or lacks a measure stops the characterisation. A line names the edge of D that the flip-flop takes. Under hold, D rising means that D rose before the edge and falls again after it.
+
+## Figures
+
+We ran each corner from the worktree's root at commit 352780e, with ngspice 45, for example:
+
+    python3 -m hakmatchcells.analysis.dff_timing runs/dff_timing/dff_sketch.spice dff --corner typ --out build/dff_timing/typ
+
+| corner | edge | clock to Q | setup | hold | clear to Q |
+| --- | --- | --- | --- | --- | --- |
+| typ (mos_tt, 27 C) | D rising | 242.1 ps | 33.8 ps | 0.7 ps | 56.2 ps |
+| typ (mos_tt, 27 C) | D falling | 169.2 ps | 23.0 ps | 41.7 ps | |
+| slow_cold (mos_ss, -40 C) | D rising | 286.2 ps | 45.0 ps | -0.8 ps | 65.6 ps |
+| slow_cold (mos_ss, -40 C) | D falling | 201.3 ps | 27.9 ps | 51.0 ps | |
+| fast_hot (mos_ff, 125 C) | D rising | 204.7 ps | 30.4 ps | 6.1 ps | 51.6 ps |
+| fast_hot (mos_ff, 125 C) | D falling | 146.8 ps | 16.7 ps | 36.3 ps | |
+
+At every corner the worst clock to Q and the worst setup come with D rising, and the worst hold comes with D falling. The slowest figures are at slow_cold (286.2 ps clock to Q, 45.0 ps setup, 51.0 ps hold). Q rises more slowly than it falls, which we attribute to the two series PMOS of the NOR that pull it up. We have not separated the delay by stage. Each corner took 51 ngspice runs and 41 to 43 s on one core.
+
+We repeated typ with a 2 ps step and a 5.501 ns stop, set in the module by hand at the same commit, and every figure agreed with the 5 ps run to 0.1 ps. With steps of 0.5, 1 and 2 ps and the 5.5 ns stop, ngspice stopped single decks with "timestep too small" on the D source, once at a D edge and otherwise at the last time point. The bench reports such a run as failed. The 5 ps step ran all 153 decks of the three corners without it.
+
+## Not run
+
+- The drawn cell and its extracted netlist, because neither exists yet.
+- Setup and hold together (each was found with the other long), removal and recovery of CLR, and clear while CLK is high.
+- Mismatch, supply voltages other than 1.2 V, and real clock and data drivers.
