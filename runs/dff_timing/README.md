@@ -1,6 +1,6 @@
 # D flip-flop timing
 
-Every figure in this report is of a schematic sketch of the flip-flop's topology (`dff_sketch.spice` beside this file), not of the drawn cell, which is not on main yet. The sketch holds the 26 transistors of the planned topology with NMOS of 0.5/0.13 um and PMOS of 1.0/0.13 um throughout. The same command runs on the extracted netlist of the drawn cell once `signoff extract signoff/flash4.toml dff` can write it.
+Every figure in this report is of a schematic sketch of the flip-flop's topology (`dff_sketch.spice` beside this file), not of the drawn cell, which is not on main yet. The sketch holds the 26 transistors of the planned topology with NMOS of 0.5/0.13 um and PMOS of 1.0/0.13 um throughout. The same command runs on the extracted netlist of the drawn cell once `signoff extract signoff/flash4.toml dff` can write it (build/extracted/dff.spice).
 
 ## Bench
 
