@@ -97,3 +97,12 @@ def test_each_combinational_run_samples_every_combination():
     assert len(samples) == 9 and end == 9 * check.HOLD
     assert [level for _, level in samples] == [0, 0, 1, 0, 1, 1, 1, 0, 0]
     assert len(changes) == 4
+
+
+def test_the_mean_weights_each_step_by_its_length():
+    assert check.mean([0, 1, 3], [0, 2, 2]) == pytest.approx(5 / 3)
+
+
+def test_a_mean_without_a_time_span_fails():
+    with pytest.raises(check.CheckError):
+        check.mean([0], [1])

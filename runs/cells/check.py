@@ -256,8 +256,15 @@ def run(cell, corner, folder, netlist):
         raise CheckError(f'{cell} at {corner}: ngspice failed: {result.stderr.strip()[-300:]}')
     waves = read_waves(os.path.join(folder, f'{cell}_{corner}.txt'))
     misses, delays = judge(waves, outputs[0], samples, changes, end)
-    current = sum(waves['i(vdd)']) / len(waves['i(vdd)'])
-    return cell, corner, misses, delays, -current
+    return cell, corner, misses, delays, -mean(waves['time'], waves['i(vdd)'])
+
+
+def mean(times, values):
+    """Time average by the trapezoid rule, over steps of any length."""
+    if len(times) < 2 or times[-1] <= times[0]:
+        raise CheckError('no time span to average over')
+    area = sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]))
+    return area / (times[-1] - times[0])
 
 
 def worst(delays):
