@@ -44,7 +44,8 @@ PAD = 380                        # Metal2 pin pad
 POLY_PAD = 300
 CONTACT = 160
 WELL_EDGE = 310                  # PMOS Activ from a side edge: the PCell's own NWell
-EDGE_SPACE = {'Metal1': 90, 'Metal2': 105, 'GatPoly': 90}
+M1_EDGE = 90                     # half the Metal1 space, from a side edge
+WIDEST = 40 * PITCH              # the compiler gives up beyond this width
 
 # the kit's limits for sg13_lv_nmos and sg13_lv_pmos, in nm
 MIN_LENGTH = 130
@@ -317,7 +318,7 @@ def metal2_columns(plan_, assignment, x0, half):
 def place(plan_, assignment, extent, spec, half, count, least_x0, activ_end):
     """The narrowest width, strip origin and pin places for one track assignment, or None."""
     last = (count - 1) * 2 * half
-    for width in range(PITCH * -(-(least_x0 + last + activ_end + WELL_EDGE) // PITCH), 40 * PITCH, PITCH):
+    for width in range(PITCH * -(-(least_x0 + last + activ_end + WELL_EDGE) // PITCH), WIDEST, PITCH):
         for x0 in range(least_x0, width - last - activ_end - WELL_EDGE + 1, pdk.GRID_NM):
             verticals = metal2_columns(plan_, assignment, x0, half)
             pins = place_pins(plan_, assignment, extent, spec, x0, width, verticals)
@@ -361,7 +362,7 @@ def place_pins(plan_, assignment, extent, spec, x0, width, verticals):
                 if alias != net and assignment[alias] == track and not (
                         right + M1_SPACE <= stretch[0] or stretch[1] + M1_SPACE <= left):
                     return False
-            if stretch[0] < EDGE_SPACE['Metal1'] or stretch[1] > width - EDGE_SPACE['Metal1']:
+            if stretch[0] < M1_EDGE or stretch[1] > width - M1_EDGE:
                 return False
         return True
 
