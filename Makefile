@@ -10,12 +10,13 @@ BLOCKS := comparator ladder
 COLUMNS := frontend
 SCHEMATICS := npn_pair nmos_mirror rppd_array latch comparator ladder frontend
 BENCHES := tb_pair tb_mirror tb_segments tb_offset tb_ladder tb_latch
+GENERATED_BENCHES := tb_encoder
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
 ARRAY_GDS := $(GDS) $(BLOCKS:%=$(BUILD)/gds/%.gds)
 ALL_GDS := $(ARRAY_GDS) $(CELLS:%=$(BUILD)/gds/%.gds)
-NETLISTS := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/spice/%.spice)
+NETLISTS := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/spice/%.spice) $(GENERATED_BENCHES:%=$(BUILD)/spice/%.spice)
 SOURCES := $(wildcard hakmatchcells/*.py hakmatchcells/*/*.py)
 
 .PHONY: all install views netlists check check-centroid check-dummies check-ring check-rules check-offset test signoff ci clean
@@ -54,6 +55,11 @@ $(BUILD)/spice/tb_%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o $(abspath $(BUILD)/spice) tb_$*.sch
 	@test -s $@ && ! grep -q 'IS MISSING' $@ || { echo "$@: empty, or a symbol is missing"; rm -f $@; exit 1; }
+
+# the encoder's deck is written whole from the model's record
+$(BUILD)/spice/tb_encoder.spice: hakmatchcells/encoder.py
+	@mkdir -p $(BUILD)/spice
+	$(PYTHON) -m hakmatchcells.encoder deck --out $@
 
 # OWN CHECKS
 # rules measures LU.b and the wide-metal spacings on each whole layout, the others judge each matched
