@@ -99,14 +99,13 @@ def stop_time(words, rate):
 
 def stimulus(k, words):
     """PWL points of Q_k: word i is driven from DELAY after rising edge i + 1, the first from the start."""
-    high = '{vdd}'
-    levels = ['0', high]
+    levels = ['0', '{vdd}']
     points = [f'0 {levels[words[0][k - 1]]}']
     for i in range(1, len(words)):
         before, after = words[i - 1][k - 1], words[i][k - 1]
         if before != after:
-            edge = i + RESET_CYCLES - 1
-            points.append(f'{{start+delay+{edge}*per}} {levels[before]} {{start+delay+edge+{edge}*per}} {levels[after]}')
+            n = i + RESET_CYCLES - 1
+            points.append(f'{{start+delay+{n}*per}} {levels[before]} {{start+delay+edge+{n}*per}} {levels[after]}')
     lines = [f'Vq{k:02d} q{k:02d} 0 pwl({points[0]}']
     lines += [f'+ {" ".join(points[i:i + 4])}' for i in range(1, len(points), 4)]
     return '\n'.join(lines) + ')'
@@ -134,6 +133,7 @@ def deck(words=None):
         f'Vrst rst 0 pwl(0 {{vdd}} {{start+delay+{RESET_CYCLES - 1}*per}} {{vdd}} {{start+delay+edge+{RESET_CYCLES - 1}*per}} 0)',
         '',
         '* STIMULUS',
+        f'* word i from {DELAY * 1e9:.1f} ns after rising edge i + 1 (the first from the start), so that D3..D0 show its code from edge i + 2 on',
     ]
     lines += [stimulus(k, words) for k in range(1, WIDTH + 1)]
     lines += ['', '.control', 'set num_threads=1', 'set wr_singlescale', 'set wr_vecnames']

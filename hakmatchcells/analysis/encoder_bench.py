@@ -8,9 +8,9 @@ from .. import encoder
 
 LOW = 0.3                # V; an output at or below is 0
 HIGH = 0.9               # V; an output at or above is 1
-# D3..D0 are read 100 ps before CLK crosses half its swing: the register's outputs only move after the
-# edge, so this gives the encoder and register the whole period less 100 ps to settle, and keeps the
-# strobe clear of the clock's 50 ps ramp and the clock's feedthrough onto D
+# D3..D0 are read 100 ps before CLK crosses half its swing. The register's outputs only move after an
+# edge, so a strobe just before the next edge reads them after nearly a whole period, and the 100 ps
+# keep it clear of the clock's 50 ps ramp and of any feedthrough from CLK onto D as the edge begins
 STROBE = 100e-12
 
 
