@@ -264,5 +264,6 @@ def test_the_deck_lists_the_ports_in_order_with_loads_and_both_rates():
     assert all(f'\nCd{b} d{b} 0 5e-15\n' in text for b in range(4))
     assert '\nVdd vdd 0 {vdd}\n' in text
     assert text.count('\ntran 10p ') == 2
+    assert '\n.options klu\n' in text
     assert '\nalterparam per=3.33333333333e-09\nreset\n' in text
     assert text.startswith('encoder bench: 271 words at 200 and 300 MHz\n')
