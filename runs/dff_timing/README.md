@@ -1,6 +1,6 @@
 # D flip-flop timing
 
-Every figure in this report is of a schematic sketch of the flip-flop's topology (`dff_sketch.spice` beside this file), not of the drawn cell, which is not on main yet. The sketch holds the 26 transistors of the planned topology with NMOS of 0.5/0.13 um and PMOS of 1.0/0.13 um throughout. The same command runs on the extracted netlist of the drawn cell once `signoff extract signoff/flash4.toml dff` can write it (build/extracted/dff.spice).
+The flip-flop's timing is measured on the extracted netlist of the drawn cell `dff` (our CMOS row cells), and, before the cell was drawn, on a schematic sketch of the same topology (`dff_sketch.spice` beside this file, 26 transistors with NMOS of 0.5/0.13 um and PMOS of 1.0/0.13 um throughout). The drawn cell has the same topology and sizes.
 
 ## Bench
 
@@ -16,6 +16,25 @@ The flip-flop is driven by ideal sources at 1.2 V, with 50 ps edges (0 to 100%) 
 Setup and hold are found by bisection in 10 steps, setup from -100 to 400 ps and hold from -200 to 300 ps, so both are resolved to 0.49 ps. The bisection fails where the bracket's upper end does not pass or its lower end does, so a limit outside the bracket is never reported as the bracket's end. Every case checks that Q holds the old value just before the edge, and a run that fails or lacks a measure stops the characterisation. A line names the edge of D that the flip-flop takes. Under hold, D rising means that D rose before the edge and falls again after it.
 
 ## Figures
+
+### Drawn cell
+
+We extracted the cell with `signoff extract signoff/flash4.toml dff` (R and C, build/extracted/dff.spice) after `make views netlists` at commit 969b523, and ran each corner with ngspice 45, for example:
+
+    python3 -m hakmatchcells.analysis.dff_timing build/extracted/dff.spice dff --corner typ --out build/dff_timing/typ
+
+| corner | edge | clock to Q | setup | hold | clear to Q |
+| --- | --- | --- | --- | --- | --- |
+| typ (mos_tt, 27 C) | D rising | 285.5 ps | 13.3 ps | 5.6 ps | 59.3 ps |
+| typ (mos_tt, 27 C) | D falling | 196.1 ps | 13.8 ps | 67.1 ps | |
+| slow_cold (mos_ss, -40 C) | D rising | 343.9 ps | 20.1 ps | 3.1 ps | 69.5 ps |
+| slow_cold (mos_ss, -40 C) | D falling | 236.7 ps | 17.7 ps | 86.1 ps | |
+| fast_hot (mos_ff, 125 C) | D rising | 237.7 ps | 14.7 ps | 12.4 ps | 54.2 ps |
+| fast_hot (mos_ff, 125 C) | D falling | 167.9 ps | 7.9 ps | 57.8 ps | |
+
+The worst clock to Q is 343.9 ps and the worst setup 20.1 ps, both at slow_cold with D rising. The worst hold is 86.1 ps, at slow_cold with D falling. In the encoder the data reach the register no earlier than 2.0 ns after the edge, so the hold time has a margin of more than 1.9 ns, and at 300 MHz the clock to Q and setup leave the logic about 1.0 ns of the 3.33 ns period after the 2.0 ns decision time. The extracted cell is 40 to 60 ps slower in clock to Q than the sketch, from its wiring capacitance, and its setup is shorter. Each corner took 51 ngspice runs and 57 to 58 s on one core.
+
+### Sketch
 
 We ran each corner from the worktree's root at commit 352780e, with ngspice 45, for example:
 
@@ -36,6 +55,5 @@ We repeated typ with a 2 ps step and a 5.501 ns stop, set in the module by hand 
 
 ## Not run
 
-- The drawn cell and its extracted netlist, because neither exists yet.
 - Setup and hold together (each was found with the other long), removal and recovery of CLR, and clear while CLK is high.
 - Mismatch, supply voltages other than 1.2 V, and real clock and data drivers.
