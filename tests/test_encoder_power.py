@@ -66,6 +66,7 @@ def test_chain_figure_on_paper(tmp_path):
     assert data.gates == pytest.approx(1.4e-15)
     assert data.junctions == pytest.approx(1.6e-15 + 2 * 1.6e-15)
     assert 'idd_hand_ua = 1.06' in power.table(found)
+    assert found.current(found.ceiling) == pytest.approx(1.2 * (6.5e-15 + 5.6e-15) / 5e-9)
 
 
 def test_piece_of_a_net_counts_as_the_net(tmp_path):
@@ -139,7 +140,9 @@ def test_committed_record_is_the_bench_record():
 
 
 def test_bench_record_or_a_clear_refusal():
-    if importlib.util.find_spec('hakmatchcells.encoder') is None:
+    spec = importlib.util.find_spec('hakmatchcells.encoder')
+    package = os.path.join(ROOT, 'hakmatchcells') + os.sep
+    if spec is None or not os.path.abspath(spec.origin).startswith(package):
         with pytest.raises(power.PowerError, match='give --record'):
             power.bench_record()
     else:

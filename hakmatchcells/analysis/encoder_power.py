@@ -307,6 +307,7 @@ class Figure:
     words: int
     parts: dict = field(default_factory=dict)     # part -> Net of capacitance x rises, in F
     load: float = 0.0                              # F x rises on the outputs
+    ceiling: float = 0.0                           # F x rises if every net rose once a period
 
     def current(self, capacitance):
         return self.vdd * capacitance / (self.words * self.period)
@@ -339,7 +340,9 @@ def hand_figure(netlist, words, period, vdd, load=0.0, row=None, inputs=None, de
         total.wiring += nets[net].wiring * count
         total.gates += nets[net].gates * count
         total.junctions += nets[net].junctions * count
-    figure.load = load * sum(counts[pins['Q'].lower()] for _, kind, pins in row if kind == 'dff')
+    outputs = [pins['Q'].lower() for _, kind, pins in row if kind == 'dff']
+    figure.load = load * sum(counts[net] for net in outputs)
+    figure.ceiling = len(words) * (sum(nets[net].total for net in counts) + load * len(outputs))
     return figure
 
 
@@ -358,6 +361,7 @@ def table(figure):
     widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
     lines = ['  '.join(cell.ljust(width) if i == 0 else cell.rjust(width)
                        for i, (cell, width) in enumerate(zip(row, widths))) for row in rows]
+    lines.append(f'with every net rising once a period: {figure.current(figure.ceiling) * 1e6:.2f}')
     lines.append(f'idd_hand_ua = {figure.total * 1e6:.2f}')
     return '\n'.join(lines)
 
@@ -379,12 +383,19 @@ def read_record(path):
 
 
 def bench_record():
+    """The bench's record, from hakmatchcells.encoder of this checkout.
+
+    An editable install of another checkout can serve hakmatchcells.encoder from there, so its file must lie
+    in this package."""
+    package = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     try:
         from .. import encoder as bench
         record = bench.record
     except (ImportError, AttributeError):
         raise PowerError('the bench record hakmatchcells.encoder.record() is not on this branch; give --record') \
             from None
+    if not os.path.abspath(bench.__file__).startswith(package + os.sep):
+        raise PowerError(f'hakmatchcells.encoder comes from {bench.__file__}, outside this checkout; give --record')
     return [tuple(word) for word in record()]
 
 
