@@ -66,7 +66,7 @@ def test_chain_figure_on_paper(tmp_path):
     assert data.gates == pytest.approx(1.4e-15)
     assert data.junctions == pytest.approx(1.6e-15 + 2 * 1.6e-15)
     assert 'idd_hand_ua = 1.06' in power.table(found)
-    assert found.current(found.ceiling) == pytest.approx(1.2 * (6.5e-15 + 5.6e-15) / 5e-9)
+    assert found.current(found.ceiling) == pytest.approx(1.2 * (6.5e-15 + 5.6e-15) / 2 / 5e-9)
 
 
 def test_piece_of_a_net_counts_as_the_net(tmp_path):

@@ -307,7 +307,7 @@ class Figure:
     words: int
     parts: dict = field(default_factory=dict)     # part -> Net of capacitance x rises, in F
     load: float = 0.0                              # F x rises on the outputs
-    ceiling: float = 0.0                           # F x rises if every net rose once a period
+    ceiling: float = 0.0                           # F x rises at the most that the logic allows
 
     def current(self, capacitance):
         return self.vdd * capacitance / (self.words * self.period)
@@ -342,7 +342,9 @@ def hand_figure(netlist, words, period, vdd, load=0.0, row=None, inputs=None, de
         total.junctions += nets[net].junctions * count
     outputs = [pins['Q'].lower() for _, kind, pins in row if kind == 'dff']
     figure.load = load * sum(counts[net] for net in outputs)
-    figure.ceiling = len(words) * (sum(nets[net].total for net in counts) + load * len(outputs))
+    # a data net changes at most once a period, so it rises at most every second period
+    data = sum(nets[net].total for net in counts if net not in clocks) + load * len(outputs)
+    figure.ceiling = len(words) * (sum(nets[net].total for net in clocks) + data / 2)
     return figure
 
 
@@ -361,7 +363,7 @@ def table(figure):
     widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
     lines = ['  '.join(cell.ljust(width) if i == 0 else cell.rjust(width)
                        for i, (cell, width) in enumerate(zip(row, widths))) for row in rows]
-    lines.append(f'with every net rising once a period: {figure.current(figure.ceiling) * 1e6:.2f}')
+    lines.append(f'with every data net rising every second period: {figure.current(figure.ceiling) * 1e6:.2f}')
     lines.append(f'idd_hand_ua = {figure.total * 1e6:.2f}')
     return '\n'.join(lines)
 
