@@ -135,23 +135,12 @@ def test_record_file(tmp_path):
         power.read_record(str(path))
 
 
-def test_committed_record_is_the_bench_record():
-    assert power.read_record(os.path.join(ROOT, 'runs', 'encoder_power', 'record.txt')) == record()
-
-
-def test_bench_record_or_a_clear_refusal():
-    spec = importlib.util.find_spec('hakmatchcells.encoder')
-    package = os.path.join(ROOT, 'hakmatchcells') + os.sep
-    if spec is None or not os.path.abspath(spec.origin).startswith(package):
-        with pytest.raises(power.PowerError, match='give --record'):
-            power.bench_record()
-    else:
-        assert power.bench_record() == record()
+def test_the_bench_record_is_the_record_written_out():
+    assert power.bench_record() == record()
 
 
 def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
-    record_path = os.path.join(ROOT, 'runs', 'encoder_power', 'record.txt')
-    assert power.main([str(tmp_path / 'none.spice'), '--record', record_path]) == 2
+    assert power.main([str(tmp_path / 'none.spice')]) == 2
     assert 'ERROR encoder_power: ' in capsys.readouterr().out
 
 

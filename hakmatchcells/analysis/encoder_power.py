@@ -385,20 +385,9 @@ def read_record(path):
 
 
 def bench_record():
-    """The bench's record, from hakmatchcells.encoder of this checkout.
-
-    An editable install of another checkout can serve hakmatchcells.encoder from there, so its file must lie
-    in this package."""
-    package = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    try:
-        from .. import encoder as bench
-        record = bench.record
-    except (ImportError, AttributeError):
-        raise PowerError('the bench record hakmatchcells.encoder.record() is not on this branch; give --record') \
-            from None
-    if not os.path.abspath(bench.__file__).startswith(package + os.sep):
-        raise PowerError(f'hakmatchcells.encoder comes from {bench.__file__}, outside this checkout; give --record')
-    return [tuple(word) for word in record()]
+    """The encoder bench's record."""
+    from .. import encoder as bench
+    return [tuple(word) for word in bench.record()]
 
 
 def main(argv=None):
