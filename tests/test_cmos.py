@@ -182,8 +182,9 @@ def test_the_netlist_has_the_devices_of_the_cell(cells, name):
     devices = transistors(cells[name].netlist)
     assert len(devices) == DEVICES[name]
     assert sum(kind == 'sg13_lv_nmos' for kind, *_ in devices) == DEVICES[name] // 2
-    assert all('w=0.5u' in line for line in cells[name].netlist.splitlines() if 'sg13_lv_nmos' in line)
-    assert all('w=1u' in line for line in cells[name].netlist.splitlines() if 'sg13_lv_pmos' in line)
+    nmos, pmos = cmos.DRIVE[name]
+    assert all(f'w={nmos:g}u' in line for line in cells[name].netlist.splitlines() if 'sg13_lv_nmos' in line)
+    assert all(f'w={pmos:g}u' in line for line in cells[name].netlist.splitlines() if 'sg13_lv_pmos' in line)
 
 
 @pytest.mark.parametrize('name', list(FUNCTIONS))

@@ -19,11 +19,17 @@ def table_code(word):
     """The code that the gates of the row give for a word, with the register taken as transparent."""
     value = {'VDD': 1, 'VSS': 0}
     value.update({f'Q{k:02d}': bit for k, bit in enumerate(word, 1)})
-    for _, kind, nets in encoder.gates():
-        if kind == 'dff':
-            value[nets['Q']] = value[nets['D']]
-            continue
-        value[nets['Y']] = LOGIC[kind]({pin: value[net] for pin, net in nets.items() if pin != 'Y'})
+    waiting = encoder.gates()
+    while waiting:
+        ready = [gate for gate in waiting if all(net in value for pin, net in gate[2].items()
+                                                 if pin not in ('Y', 'Q', 'CLK', 'CLR'))]
+        assert ready, 'a loop in the row'
+        for _, kind, nets in ready:
+            if kind == 'dff':
+                value[nets['Q']] = value[nets['D']]
+            else:
+                value[nets['Y']] = LOGIC[kind]({pin: value[net] for pin, net in nets.items() if pin != 'Y'})
+        waiting = [gate for gate in waiting if gate not in ready]
     return sum(value[f'D{bit}'] << bit for bit in range(4))
 
 
@@ -125,13 +131,15 @@ def test_the_netlist_joins_every_gate_of_the_row(drawn):
     body = lines[[i for i, line in enumerate(lines) if line[:2] == ['.subckt', 'encoder']][0] + 1:]
     instances = [line for line in body if line[0].startswith('x')]
     assert [line[0] for line in instances] == [instance for instance, _, _ in encoder.gates()]
-    assert body[0][0] == 'xmaj01' and instances[0][1:4] == ['VDD', 'Q01', 'Q02']
-    assert instances[14][1:4] == ['Q14', 'Q15', 'VSS']
+    by_name = {line[0]: line[1:] for line in instances}
+    assert by_name['xmaj01'][:3] == ['VDD', 'Q01', 'Q02']
+    assert by_name['xmaj15'][:3] == ['Q14', 'Q15', 'VSS']
 
 
 def test_a_net_that_meets_one_pin_is_refused(monkeypatch):
     row = encoder.gates()
-    row[-1] = (row[-1][0], row[-1][1], dict(row[-1][2], CLR='RSTX'))
+    last = [i for i, (_, kind, _) in enumerate(row) if kind == 'dff'][-1]
+    row[last] = (row[last][0], row[last][1], dict(row[last][2], CLR='RSTX'))
     monkeypatch.setattr(encoder, 'gates', lambda: row)
     with pytest.raises(RuntimeError, match='RSTX meets only one pin'):
         encoder.encoder()

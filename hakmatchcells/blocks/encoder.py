@@ -29,6 +29,15 @@ TIE_PAD = 380       # Metal2 between Via1 and Via2 where an input is tied to a r
 MIN_INPUT_PITCH = 1000
 
 
+# the row from left to right: each term beside the later of its inputs, and the Gray and binary stages
+# with the register in the middle, next to the majority of bit 8, so that no path crosses the whole row
+ORDER = ['xmaj01', 'xmaj02', 'xmaj03', 'xnot03', 'xterm01', 'xmaj04', 'xmaj05', 'xmaj06', 'xnot06', 'xterm02',
+         'xmaj07', 'xnot07', 'xterm05', 'xg0low',
+         'xmaj08', 'xterm04', 'xg2', 'xb2', 'xreg3', 'xreg2', 'xg1', 'xb1', 'xreg1', 'xg0b', 'xg0', 'xb0', 'xreg0',
+         'xg0high', 'xmaj09', 'xmaj10', 'xmaj11', 'xnot11', 'xterm09', 'xmaj12', 'xnot12', 'xmaj13', 'xmaj14',
+         'xnot14', 'xterm10', 'xmaj15', 'xnot15', 'xterm13']
+
+
 def nets_of(k):
     """The inputs of the majority on thermometer bit k; Q00 is taken as 1 and Q16 as 0."""
     below = 'VDD' if k == 1 else f'Q{k - 1:02d}'
@@ -63,7 +72,8 @@ def gates():
     ]
     for bit, net in zip((3, 2, 1, 0), ('C08', 'B2', 'B1', 'B0')):
         row.append((f'xreg{bit}', 'dff', dict(D=net, CLK='CLK', CLR='RST', Q=f'D{bit}')))
-    return row
+    by_name = {instance: (instance, kind, nets) for instance, kind, nets in row}
+    return [by_name[instance] for instance in ORDER]
 
 
 @dataclass

@@ -55,6 +55,11 @@ NARROW_GRID = 10
 
 SUPPLY = {'nmos': 'VSS', 'pmos': 'VDD'}
 
+# default NMOS and PMOS widths in um. The gates drive the encoder's channel tracks, 10 to 40 fF of
+# wiring, so they take the widest devices that the row holds; the flip-flop drives its own nodes
+DRIVE = {'inverter': (1.0, 2.0), 'nand2': (1.0, 2.0), 'nor2': (1.0, 2.0), 'maj3': (1.0, 2.0), 'xor2': (1.0, 2.0),
+         'dff': (0.5, 1.0)}
+
 # Each row reads left to right as strip, gate, strip, ... with '-' for a gate column without a
 # device and '.' for no strip. A gate named in both rows of a column is one poly line; a name
 # ending in '+' is a second track of that net, joined to the net's straight column
@@ -244,11 +249,13 @@ def check_parameters(sizes):
     return nm
 
 
-def cmos_cell(kind, name=None, nmos_width=0.5, pmos_width=1.0, length=0.13, layout=None, schematic_dir=None,
+def cmos_cell(kind, name=None, nmos_width=None, pmos_width=None, length=0.13, layout=None, schematic_dir=None,
               note=''):
     """Draw one of CELLS in the row frame; returns views.Generated with the pin centres."""
     if kind not in CELLS:
         raise ValueError(f'kind: {kind!r}; the cells are {", ".join(CELLS)}')
+    nmos_width = DRIVE[kind][0] if nmos_width is None else nmos_width
+    pmos_width = DRIVE[kind][1] if pmos_width is None else pmos_width
     spec = CELLS[kind]
     name = name or kind
     nm = check_parameters(dict(nmos_width=nmos_width, pmos_width=pmos_width, length=length))
