@@ -78,7 +78,12 @@ that holds it is named instead.
      - An RST port, the latency stated (the sample of edge n is valid after edge n+1), three words
        discarded, and decoding that fails on a wrong record length or a mid-rail bit.
      - Decoding tests with a short record and a 0.6 V bit, which must fail.
-     - pending: ``flash4:spec:sndr``, ``hakmatchcells:cell:encoder``
+     - covered for the encoder: its bench holds RST high for the first two clocks and strobes the
+       two cleared words with the record, its own row ``encoder_errors`` counts every word one
+       clock late against the model, and the post script fails on a record one word short and
+       counts an output between 0.3 and 0.9 V as wrong, with tests of both. The SR latches' reset
+       and the three discarded words of the sine bench wait for the converter top
+       (``flash4:spec:sndr``)
    * - R6
      - A schematic-level stand-in took 36 s per clock period (22 s with KLU), so the sine bench
        alone runs past the time a run may take. DC with the mismatch libraries found no operating

@@ -58,10 +58,14 @@ Layout
 ------
 
 The encoder is one row of 42 of our CMOS cells (15 majorities, 9 inverters, 10 NAND2, one
-NOR2, three XOR2 and four flip-flops) from the CMOS row cells of the README. Above the row lies a
-channel of Metal4 tracks. Each pin rises to its net's track on Metal3 and each port comes down to
-its track on Metal5 from the top edge, so no wire of one net meets another on its own layer. The
-tracks are assigned by the left-edge rule. The two majorities at the ends tie their outer input
-to a rail through a via stack in the pin's column. Q01 to Q15 lie along the top edge at the pitch
-given by ``input_pitch``, by default over the middle input of their majorities, and CLK, RST and
-D3 to D0 follow them at 2 um. VDD and VSS are labelled on the Metal1 rails.
+NOR2, three XOR2 and four flip-flops) from the CMOS row cells of the README. Each term stands
+beside the later of its inputs, and the Gray and binary stages and the register stand in the
+middle of the row beside the majority of bit 8, so that no path crosses the whole row. The gates
+take the widest devices that the row holds, because they drive 10 to 40 fF of channel wiring.
+Above the row lies a channel of Metal4 tracks. Each pin rises to its net's track on Metal3 and
+each port comes down to its track on Metal5 from the top edge, so no wire of one net meets
+another on its own layer. The tracks are assigned by the left-edge rule. The two majorities at
+the ends tie their outer input to a rail through a via stack in the pin's column. Q01 to Q15 lie
+along the top edge at the pitch given by ``input_pitch``, by default over the middle input of
+their majorities, and CLK, RST and D3 to D0 follow them at 2 um. VDD and VSS are labelled on the
+Metal1 rails.

@@ -17,13 +17,15 @@ hakmatchcells is a Python library of matched layout primitives for the IHP SG13G
 | front end (`hakmatchcells.blocks.frontend`) | generated schematic only: the ladder, 15 comparator slices and one tail reference of two diode-connected units on IBIAS, with the preamplifier outputs PA01P to PA15N and the taps T01 to T15 as ports; comparator k takes taps k and 16 - k; not laid out yet |
 | linearity bench (`hakmatchcells.analysis.linearity`) | built; a command bench of `signoff/flash4.toml` on the cell named by `top` (flash4): a DC sweep of the preamplifier outputs with RST high and CLK low, folded so that one operating point serves it, thresholds by interpolation, a latch term from the kit's NMOS coefficient and the netlist's latch input pairs, times the latch factor of its corner, drawn with the sample's seed, and DNL and INL; until the top is drawn it runs on the front end's schematic (`runs/linearity.md`) |
 | CMOS row cells (`hakmatchcells.cells.cmos`) | built; an inverter, NAND2, NOR2, majority, XOR2 and a D flip-flop with asynchronous clear in one row frame, drawn from sg13_lv_nmos and sg13_lv_pmos PCells by one row compiler and signed off in DRC, LVS and extraction in `signoff/flash4.toml` (see CMOS row cells below) |
-| encoder, converter top | not built yet |
+| encoder (`hakmatchcells.blocks.encoder`) | built; the thermometer-to-binary encoder with majority bubble correction, Gray code, Gray to binary and an output register cleared by RST, one row of 42 of our CMOS cells laid out whole with Q01 to Q15 along its top edge, signed off in DRC, LVS and extraction; its model is `hakmatchcells.encoder` (see Encoder below, and `doc/encoder.rst`) |
+| encoder bench (`hakmatchcells.encoder deck`, `hakmatchcells.analysis.encoder_bench`) | built; every clean word from below and from above and every single flipped bit (271 words) at 200 and 300 MHz on the extracted encoder, strobed one clock late against the model; prints errors, idd_ua and errors_300 (`runs/encoder.md`) |
+| converter top | not built yet |
 
 Everything that is not built or not met yet is listed in `signoff/pending`, one row each, with its reason.
 
 ## CMOS row cells
 
-The encoder is built from six cells of one row frame, 8.0 um high (`ROW_HEIGHT`). NMOS devices stand over the VSS rail and PMOS devices hang from the VDD rail, both on Metal1 480 nm high with their own taps. Between the rows lie eight Metal1 tracks, on which poly contacts and Via1 land. Strips join the tracks on Metal2 columns. Every pin is a Metal2 pad of 380 by 380 nm on its own column of the 500 nm grid, and no cell holds Metal2 in the rail bands or any metal above Metal2. The row holds devices up to 1.0 um wide (NMOS) and 2.0 um wide (PMOS). The cells are drawn with NMOS devices of 0.5/0.13 um and PMOS devices of 1.0/0.13 um.
+The encoder is built from six cells of one row frame, 8.0 um high (`ROW_HEIGHT`). NMOS devices stand over the VSS rail and PMOS devices hang from the VDD rail, both on Metal1 480 nm high with their own taps. Between the rows lie eight Metal1 tracks, on which poly contacts and Via1 land. Strips join the tracks on Metal2 columns. Every pin is a Metal2 pad of 380 by 380 nm on its own column of the 500 nm grid, and no cell holds Metal2 in the rail bands or any metal above Metal2. The row holds devices up to 1.0 um wide (NMOS) and 2.0 um wide (PMOS). The gates take those widths, because in the encoder they drive 10 to 40 fF of channel wiring, and the flip-flop is drawn with NMOS devices of 0.5/0.13 um and PMOS devices of 1.0/0.13 um (`DRIVE`).
 
 | cell | ports | function | transistors | width (um) |
 | --- | --- | --- | --- | --- |
@@ -34,7 +36,13 @@ The encoder is built from six cells of one row frame, 8.0 um high (`ROW_HEIGHT`)
 | `xor2` | A B Y VDD VSS | Y = A xor B (NOR2 into an AOI21) | 10 | 4.0 |
 | `dff` | D CLK CLR Q VDD VSS | D flip-flop on the rising CLK edge, Q = 0 while CLR is high | 26 | 10.0 |
 
-Each row of a cell is written as a string of strip and gate nets. The compiler places the PCells on one strip pitch, orders the tracks so that split gates and strips reach theirs without crossing, and places the pins. The cells abut in any order; `runs/cells/README.md` gives the abutment and function checks.
+Each row of a cell is written as a string of strip and gate nets. The compiler places the PCells on one strip pitch, orders the tracks so that split gates and strips reach theirs without crossing, and places the pins. The cells abut in any order; `runs/cells/README.md` gives the abutment and function checks, and `runs/dff_timing/README.md` the flip-flop's clock to Q, setup and hold at each corner (`python3 -m hakmatchcells.analysis.dff_timing`). The comparator's latch keeps its own frame: its SR latch is drawn inside the latch cell, and no separate latch cell exists yet to put on this row.
+
+## Encoder
+
+The encoder (cell `encoder`, `doc/encoder.rst`) turns Q01 to Q15 into the offset-binary code D3 to D0. A majority of each bit and its neighbours removes single bubbles, the Gray code comes straight from the corrected bits, and four flip-flops on the rising CLK edge hold its binary form, so that a sample decided at rising edge n is on D3 to D0 after rising edge n+1. RST clears the register. The cells stand in one row, with the Gray and binary stages and the register in the middle beside the majority of bit 8. Above the row a channel of Metal4 tracks carries every net. Pins rise to it on Metal3, and the ports come down to it on Metal5 from the top edge, Q01 to Q15 in order at `input_pitch` (by default over their majorities), then CLK, RST and D3 to D0.
+
+The encoder bench drives Q01 to Q15 of the extracted encoder from ideal sources that change 2.0 ns after each rising CLK edge, in place of the latches' decision time, with RST high for the first two clocks and 5 fF on each output. Its record holds every clean word entered from below and from above and every single flipped bit of every clean word, 271 words. `python3 -m hakmatchcells.analysis.encoder_bench` strobes D3 to D0 100 ps before each rising edge and compares each word, one clock late, with the model. An output between 0.3 and 0.9 V counts as wrong, and a record of the wrong length fails the run. The own row encoder_errors (at most 0 at 200 MHz) binds, and encoder_errors_300 is a stretch row for the datasheet. `python3 -m hakmatchcells.analysis.encoder_power` gives the hand figure of the supply current from the extracted capacitance and the toggles of the record (`runs/encoder_power.md`).
 
 ## Setting up and running
 
@@ -50,6 +58,8 @@ make ci     # the tests: the own checks, pytest and signoff on both configuratio
 `python -m hakmatchcells.build NAME --out build` builds one reference instance, and `python -m hakmatchcells.checks centroid|dummies|ring|rules LAYOUT.gds` runs one own check.
 
 The linearity bench runs on the front end's schematic with `signoff sim signoff/flash4.toml linearity --schematic -D top=frontend`, and with `-D step=0.001` on a 1 mV sweep in place of the 10 mV one. `python -m hakmatchcells.analysis.linearity --against COARSE FINE` compares the DC thresholds of two such runs, run by run.
+
+The encoder bench runs alone with `signoff sim signoff/flash4.toml encoder`; its deck is written by `python3 -m hakmatchcells.encoder deck --out build/spice/tb_encoder.spice` (make netlists).
 
 The latch-alone Monte Carlo runs with `signoff sim runs/latch/study.toml latch --samples 200 --corner fast_hot` on the extracted latch, and with `--schematic -D latch=runs/latch/candidates/NAME.spice` on a candidate's netlist. `python3 -m hakmatchcells.analysis.offset SPEC_DIR EXTRACTED --samples 41-300` takes only some samples of an offset run.
 
@@ -82,8 +92,8 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is s
 
 | folder | holds |
 | --- | --- |
-| `hakmatchcells/` | the package: `pdk.py` (PCell loading, layers, grid), `draw.py` (boxes, vias, the ring routine), `views.py` (netlist, schematic and symbol writers), `primitives/` (pair, mirror, segment array), `cells/` (our CMOS cells), `blocks/` (the comparator slice, the front end), `checks/`, `analysis/` (reading of bench runs, and the linearity bench), `build.py` |
-| `xschem/` | schematics, symbols and testbenches; the schematics and symbols of the reference instances (`npn_pair`, `nmos_mirror`, `rppd_array`, `ladder`), of the comparator's parts (`comparator_pair`, `comparator_loads`, `comparator_tails`) and of the front end (`frontend`) and of the CMOS row cells (`inverter`, `nand2`, `nor2`, `maj3`, `xor2`, `dff`) are generated by `make views` and say so; those of the latch and the comparator are hand-written |
+| `hakmatchcells/` | the package: `pdk.py` (PCell loading, layers, grid), `draw.py` (boxes, vias, the ring routine), `views.py` (netlist, schematic and symbol writers), `primitives/` (pair, mirror, segment array), `cells/` (our CMOS cells), `blocks/` (the comparator slice, the front end, the encoder), `encoder.py` (the encoder's model, its record and the bench deck), `checks/`, `analysis/` (reading of bench runs, and the linearity bench), `build.py` |
+| `xschem/` | schematics, symbols and testbenches; the schematics and symbols of the reference instances (`npn_pair`, `nmos_mirror`, `rppd_array`, `ladder`), of the comparator's parts (`comparator_pair`, `comparator_loads`, `comparator_tails`) and of the front end (`frontend`) and of the CMOS row cells (`inverter`, `nand2`, `nor2`, `maj3`, `xor2`, `dff`) and the encoder (`encoder`) are generated by `make views` and say so; those of the latch and the comparator are hand-written |
 | `signoff/` | a configuration per design, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` for the layouts that the tests build, `tests/faults/` for the deliberate-bug patches |
 | `doc/` | `design_review.rst`, the project's table of review findings |

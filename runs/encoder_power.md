@@ -4,31 +4,33 @@ The encoder's mean VDD current over a record is taken by hand as I = VDD x sum o
 
 ## Result
 
-The figures below were made at commit 76a2fe4 with
+The figures below were made at commit 3ca923a with
 
-    python3 -m hakmatchcells.analysis.encoder_power build/signoff/flash4/netlists/encoder.spice --record runs/encoder_power/record.txt --load 5f
+    python3 -m hakmatchcells.analysis.encoder_power build/signoff/flash4/netlists/encoder.spice --load 5f
 
-on the encoder extracted with R and C by `make views netlists` and `signoff run signoff/flash4.toml --only pex` from the sources of commit 2cdcccf. The record holds 271 words at 200 MHz (5 ns), at typ and VDD 1.2 V. The part `--load 5f` adds the bench's 5 fF on each of D3..D0.
+on the encoder extracted with R and C by `signoff run signoff/flash4.toml` from the sources of that commit. The record is the bench's (`hakmatchcells.encoder.record()`), 271 words at 200 MHz (5 ns), at typ and VDD 1.2 V. The part `--load 5f` adds the bench's 5 fF on each of D3..D0. At this commit the gates have NMOS devices of 1.0/0.13 um and PMOS devices of 2.0/0.13 um, and the flip-flops 0.5/0.13 and 1.0/0.13 um.
 
 | part | wiring | gates | drains and sources | total |
 | --- | --- | --- | --- | --- |
-| clock nodes (CKB, CKI of the four flip-flops) | 9.93 uA | 7.12 uA | 2.10 uA | 19.16 uA |
-| data nets | 5.22 uA | 0.90 uA | 1.16 uA | 7.28 uA |
-| stack nodes | 0.38 uA | 0.00 uA | 0.67 uA | 1.05 uA |
+| clock nodes (CKB, CKI of the four flip-flops) | 9.93 uA | 7.12 uA | 2.10 uA | 19.15 uA |
+| data nets | 6.17 uA | 1.43 uA | 1.57 uA | 9.18 uA |
+| stack nodes | 0.51 uA | 0.00 uA | 1.26 uA | 1.77 uA |
 | output loads (5 fF each) | | | | 0.32 uA |
-| all | 15.53 uA | 8.02 uA | 3.94 uA | 27.80 uA |
+| all | 16.62 uA | 8.55 uA | 4.93 uA | 30.42 uA |
 
-The hand figure is 27.8 uA, and 27.5 uA without the output loads. The clock nodes take 70% of it. They rise once every period whatever the data, and switch about 20 fF in each flip-flop, about half of it wiring. The data nets switch little on this record, because the majority stage removes every single flipped bit that is not next to the transition, so that most flipped words give the same code as the word before them. With each data net rising every second period, which is the most that logic changing once a period can do, the command prints 164.8 uA.
+The hand figure is 30.4 uA. The clock nodes take 63% of it. They rise once every period whatever the data, and switch about 20 fF in each flip-flop, about half of it wiring. The data nets switch little on this record, because the majority stage removes every single flipped bit that is not next to the transition, so that most flipped words give the same code as the word before them. With each data net rising every second period, which is the most that logic changing once a period can do, the command prints 189.7 uA.
 
-Against the plan's Current budget, the line "encoder and registers" allows 0.20 mA. The encoder with its output register takes about 14% of that on this record, and stays under the line even at the most that the logic allows. The hand figure does not include short-circuit current, leakage or glitches, which the bench will include.
+The first drawing (commit 2cdcccf, every cell at the flip-flop's sizes, the Gray and binary stages at the end of the row) gave 27.8 uA by the same command, against 30.6 uA from the bench at typ at commit 969b523 (`signoff sim signoff/flash4.toml encoder`), a ratio of 1.10.
+
+Against the plan's Current budget, the line "encoder and registers" allows 0.20 mA. The encoder with its output register takes about 15% of that on this record, and stays under the line even at the most that the logic allows. The hand figure does not include short-circuit current, leakage or glitches, which the bench includes.
 
 ## Comparison with the bench
 
-The bench's idd_ua has not been run yet, so the comparison is open. A factor of 2 either way puts the bench's figure between 13.9 and 55.6 uA.
+The bench gave idd_ua = 33.7 uA at typ on the same extracted netlist (`signoff run signoff/flash4.toml` at commit 3ca923a, with the configuration changes committed after it), against the hand figure of 30.4 uA. The ratio is 1.11, so the two agree well within the factor of 2 that the comparison must catch. The bench's figure is 3.3 uA higher, which short-circuit current, glitches and leakage, none of them in the hand figure, can account for. At slow_cold and fast_hot the bench gave 33.3 and 36.0 uA. All three lie at 17 to 18% of the 0.20 mA line.
 
 ## Method
 
-The record (`runs/encoder_power/record.txt`, one word a line from Q01 on) is an up ramp of clean words from 0 to 15 ones, a down ramp from 14 to 0, and then every single flipped bit of every clean word (16 x 15). A test compares the file with this construction, and with `hakmatchcells.encoder.record()` once the bench's model is part of the checkout. Without `--record` the command takes the record from that function.
+The record is the bench's, `hakmatchcells.encoder.record()`: an up ramp of clean words from 0 to 15 ones, a down ramp from 14 to 0, and then every single flipped bit of every clean word (16 x 15). A test compares it with this construction written out. `--record FILE` takes another record, one word a line from Q01 on.
 
 The window is the one over which the bench averages idd_ua: one period per word, from the first rising CLK edge with RST low. It opens on the first word with the register cleared. Each word is followed by the edge that takes its code into the register.
 
@@ -41,7 +43,7 @@ The capacitance of a net is the sum of the extracted capacitors on any of its pi
 
 ## Device capacitances
 
-The device capacitances come from one operating-point run of the kit's models (`runs/encoder_power/unit_caps.sp`, `mos_tt`, 27 C, pre_layout=0) at the encoder's two sizes, sg13_lv_nmos 0.5/0.13 um and sg13_lv_pmos 1/0.13 um. We ran it with ngspice 45 from its folder with the kit's .spiceinit copied beside it (`PDK=ihp-sg13g2 ngspice -b unit_caps.sp`). Each figure is a trapezoidal mean over five points along a 0 to 1.2 V swing. For the gate, the five points lie on an inverter's switching path (gate at 0, 0.3, 0.6, 0.9 and 1.2 V with the drain at 1.2, 1.2, 0.6, 0 and 0 V). For the junctions, the device is off and its drain takes the same five levels. The gate figure is the model's cgg plus its overlap capacitances cgsol and cgdol. The junction figure is cjdbot + cjdsti + cjdgat.
+The device capacitances come from one operating-point run of the kit's models (`runs/encoder_power/unit_caps.sp`, `mos_tt`, 27 C, pre_layout=0) at the flip-flop's sizes, sg13_lv_nmos 0.5/0.13 um and sg13_lv_pmos 1/0.13 um. We ran it with ngspice 45 from its folder with the kit's .spiceinit copied beside it (`PDK=ihp-sg13g2 ngspice -b unit_caps.sp`). Each figure is a trapezoidal mean over five points along a 0 to 1.2 V swing. For the gate, the five points lie on an inverter's switching path (gate at 0, 0.3, 0.6, 0.9 and 1.2 V with the drain at 1.2, 1.2, 0.6, 0 and 0 V). For the junctions, the device is off and its drain takes the same five levels. The gate figure is the model's cgg plus its overlap capacitances cgsol and cgdol. The junction figure is cjdbot + cjdsti + cjdgat.
 
 | figure | sg13_lv_nmos 0.5/0.13 um | sg13_lv_pmos 1/0.13 um |
 | --- | --- | --- |

@@ -1,21 +1,21 @@
 # Checks of the CMOS row cells
 
-The six row cells of `hakmatchcells.cells.cmos` pass the kit's DRC deck, LVS and extraction, both alone and in every ordered pair side by side. Every cell does its function on its extracted netlist at typ, slow_cold and fast_hot. All figures below come from commit 6cb77d2.
+The six row cells of `hakmatchcells.cells.cmos` pass the kit's DRC deck, LVS and extraction, both alone and in every ordered pair side by side. Every cell does its function on its extracted netlist at typ, slow_cold and fast_hot. The figures below come from commit 3ca923a, at which the gates took the widest devices that the row holds (NMOS 1.0/0.13 um, PMOS 2.0/0.13 um) and the flip-flop kept NMOS 0.5/0.13 um and PMOS 1.0/0.13 um. The first drawing, with every cell at the flip-flop's sizes, passed the same checks at commit 6cb77d2 with gate delays 1.3 to 1.6 times those below.
 
 ## Sign-off
 
     make views netlists
     signoff run signoff/flash4.toml --only drc,lvs,pex -j 3
 
-The run passed drc, lvs and pex for all nine drawn cells of the configuration, the six row cells among them. `signoff run signoff/flash4.toml --only rebuilt` passed the 22 committed views, the twelve generated schematics and symbols of the row cells among them. Extraction gives these wiring capacitances (figure CELL.wiring_fF).
+The run passed drc, lvs and pex for every drawn cell of the configuration, the six row cells and the encoder among them, and `signoff run signoff/flash4.toml --only rebuilt` passed the committed views. Extraction gives these wiring capacitances (figure CELL.wiring_fF).
 
 | cell | wiring (fF) |
 | --- | --- |
-| inverter | 1.5 |
-| nand2 | 2.3 |
-| nor2 | 2.6 |
-| maj3 | 7.2 |
-| xor2 | 6.1 |
+| inverter | 1.7 |
+| nand2 | 2.8 |
+| nor2 | 3.0 |
+| maj3 | 8.5 |
+| xor2 | 7.2 |
 | dff | 20.6 |
 
 ## Abutment
@@ -38,25 +38,25 @@ The mean supply current is the current from VDD averaged over the whole run, wit
 
 | cell | corner | result | worst delay (ps) | cause | mean supply current (uA) |
 | --- | --- | --- | --- | --- | --- |
-| inverter | typ | pass | 58 | A to fall at 2.00 ns | 2.48 |
-| inverter | slow_cold | pass | 69 | A to fall at 2.00 ns | 2.49 |
-| inverter | fast_hot | pass | 52 | A to fall at 2.00 ns | 2.49 |
-| nand2 | typ | pass | 102 | A to fall at 4.00 ns | 1.58 |
-| nand2 | slow_cold | pass | 121 | A to fall at 4.00 ns | 1.57 |
-| nand2 | fast_hot | pass | 94 | A to fall at 4.00 ns | 1.60 |
-| nor2 | typ | pass | 104 | A to rise at 8.00 ns | 1.62 |
-| nor2 | slow_cold | pass | 123 | A to rise at 8.00 ns | 1.62 |
-| nor2 | fast_hot | pass | 82 | A to rise at 8.00 ns | 1.64 |
-| maj3 | typ | pass | 139 | A to rise at 8.00 ns | 2.77 |
-| maj3 | slow_cold | pass | 165 | C to fall at 14.00 ns | 2.73 |
-| maj3 | fast_hot | pass | 123 | A to rise at 8.00 ns | 2.86 |
-| xor2 | typ | pass | 144 | B to rise at 2.00 ns | 4.40 |
-| xor2 | slow_cold | pass | 171 | B to rise at 2.00 ns | 4.37 |
-| xor2 | fast_hot | pass | 117 | B to rise at 2.00 ns | 4.47 |
+| inverter | typ | pass | 39 | A to fall at 2.00 ns | 2.81 |
+| inverter | slow_cold | pass | 45 | A to fall at 2.00 ns | 2.83 |
+| inverter | fast_hot | pass | 35 | A to fall at 2.00 ns | 2.83 |
+| nand2 | typ | pass | 64 | A to fall at 4.00 ns | 1.85 |
+| nand2 | slow_cold | pass | 74 | A to fall at 4.00 ns | 1.84 |
+| nand2 | fast_hot | pass | 59 | A to fall at 4.00 ns | 1.89 |
+| nor2 | typ | pass | 69 | A to rise at 8.00 ns | 1.91 |
+| nor2 | slow_cold | pass | 80 | A to rise at 8.00 ns | 1.90 |
+| nor2 | fast_hot | pass | 55 | A to rise at 8.00 ns | 1.94 |
+| maj3 | typ | pass | 106 | C to fall at 14.00 ns | 3.80 |
+| maj3 | slow_cold | pass | 126 | C to fall at 14.00 ns | 3.73 |
+| maj3 | fast_hot | pass | 94 | A to rise at 8.00 ns | 3.97 |
+| xor2 | typ | pass | 104 | A to fall at 8.00 ns | 5.74 |
+| xor2 | slow_cold | pass | 125 | A to fall at 8.00 ns | 5.68 |
+| xor2 | fast_hot | pass | 85 | A to fall at 8.00 ns | 5.88 |
 | dff | typ | pass | 304 | CLK to rise at 17.50 ns | 11.40 |
 | dff | slow_cold | pass | 367 | CLK to rise at 17.50 ns | 11.32 |
 | dff | fast_hot | pass | 252 | CLK to rise at 17.50 ns | 11.81 |
 
-The worst delay at slow_cold is 171 ps for a gate and 367 ps from CLK to Q, well within the 5 ns period of 200 MHz and the 3.3 ns of 300 MHz. The path from CLK to Q runs through both clock inverters, TG3 and the NOR, whose pull-up is two PMOS devices in series. The flip-flop draws about 11 uA at 200 MHz in this run.
+The worst delay at slow_cold is 126 ps for a gate and 367 ps from CLK to Q, well within the 5 ns period of 200 MHz and the 3.3 ns of 300 MHz. The path from CLK to Q runs through both clock inverters, TG3 and the NOR, whose pull-up is two PMOS devices in series. The flip-flop draws about 11 uA at 200 MHz in this run.
 
 The check takes about 9 s for all six cells at three corners on three cores. It stays outside CI, because it needs the extracted netlists. Its analysis functions have their own tests in tests/test_cell_check.py. We did not run setup and hold times of the flip-flop, a clock at 300 MHz, mismatch, or the input capacitance of each pin.
