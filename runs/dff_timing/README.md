@@ -34,6 +34,20 @@ We extracted the cell with `signoff extract signoff/flash4.toml dff` (R and C, b
 
 The worst clock to Q is 343.9 ps and the worst setup 20.1 ps, both at slow_cold with D rising. The worst hold is 86.1 ps, at slow_cold with D falling. In the encoder the data reach the register no earlier than 2.0 ns after the edge, so the hold time has a margin of more than 1.9 ns, and at 300 MHz the clock to Q and setup leave the logic about 1.0 ns of the 3.33 ns period after the 2.0 ns decision time. The extracted cell is 40 to 60 ps slower in clock to Q than the sketch, from its wiring capacitance, and its setup is shorter. Each corner took 51 ngspice runs and 57 to 58 s on one core.
 
+### Second method
+
+`setup_check.spice` beside this file checks the slow_cold setup and hold of the drawn cell without the bisection: one flip-flop for each time, all in one transient with a 1 ps step, with the same load and edges as the bench. We ran it from this folder with the kit's .spiceinit copied beside it (`PDK=ihp-sg13g2 ngspice -b setup_check.spice`) on the extraction above.
+
+| D rising s before the edge | 60 ps | 30 ps | 25 ps | 20 ps | 15 ps | 10 ps | 0 | -10 ps |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clock to Q | 346.7 ps | 365.9 ps | 371.5 ps | 378.1 ps | 385.7 ps | 394.9 ps | 421.4 ps | 485.6 ps |
+
+| D rising again h after the edge, Q falling | 300 ps | 100 ps | 90 ps | 85 ps | 80 ps | 70 ps | 50 ps |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| clock to Q | 236.7 ps | 242.6 ps | 252.5 ps | 263.2 ps | 280.1 ps | 340.6 ps | Q returns to 1 |
+
+Every setup trial captured the new value, so the 10% criterion decides the setup time, not the capture itself. Clock to Q reaches 1.1 times the bench's long-setup value (378.3 ps) at s = 20 ps, and the bisection gave 20.1 ps. For hold the long-hold clock to Q is the bench's 236.7 ps, 1.1 times that is 260.4 ps, and it is passed between h = 85 and 90 ps, where the bisection gave 86.1 ps. The flip-flop's clock to Q also agrees with the function check of runs/cells/README.md, which gives 367 ps at slow_cold with 10 fF on Q against 343.9 ps here with 5 fF and an inverter.
+
 ### Sketch
 
 We ran each corner from the worktree's root at commit 352780e, with ngspice 45, for example:
