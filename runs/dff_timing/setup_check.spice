@@ -7,8 +7,8 @@ dff setup and hold at slow_cold by a second method: one flip-flop for each D-to-
 .subckt trial clk clr vdd s=0
 XDUT d clk clr q vdd 0 dff
 VD d 0 PWL(0 0 {4000p-s-25p} 0 {4000p-s+25p} 1.2)
-XLOADN load q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XLOADP load q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XLOADN load q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLOADP load q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 CLOAD q 0 5f
 .ends trial
 
@@ -16,8 +16,8 @@ CLOAD q 0 5f
 .subckt hold clk clr vdd h=0
 XDUT d clk clr q vdd 0 dff
 VD d 0 PWL(0 1.2 2475p 1.2 2525p 0 {4000p+h-25p} 0 {4000p+h+25p} 1.2)
-XLOADN load q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XLOADP load q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XLOADN load q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLOADP load q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 CLOAD q 0 5f
 .ends hold
 

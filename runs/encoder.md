@@ -24,12 +24,12 @@ The first drawing (commit 969b523) had every cell at the flip-flop's sizes, NMOS
 | slow_cold | 0 | 37 | 30.4 |
 | fast_hot | 0 | 0 | 32.2 |
 
-In each wrong word that we looked at (the first eight at typ and at slow_cold), D0, and in some D1 too, still held the value of the word before, so the end of the XOR chain was late. On the path from Q02 to B0 at typ (a transition from 1 to 2 ones, measured by hand with ngspice in a copy of the bench's deck) the majority took 240 ps, the two NAND2 stages 320 ps and the two XOR2 stages 700 ps, and B0 settled 74 ps before the clock edge. The corrected bits ran on channel tracks across most of the row and carried 15 to 42 fF of wiring each, C02 and C04 the most.
+In each wrong word that we looked at (the first eight at typ and at slow_cold), D0, and in some D1 too, still held the value of the word before, so the end of the XOR chain was late. On the path from Q02 to B0 at typ (a transition from 1 to 2 ones, measured with ngspice, outside signoff, in a copy of the bench's deck) the majority took 240 ps, the two NAND2 stages 320 ps and the two XOR2 stages 700 ps, and B0 settled 74 ps before the clock edge. The corrected bits ran on channel tracks across most of the row and carried 15 to 42 fF of wiring each, C02 and C04 the most.
 
-- The Gray and binary stages and the register moved to the middle of the row, beside the majority of bit 8, with each term beside the later of its inputs. The wiring of the corrected bits fell to 14 to 17 fF for C02, C04 and C08. On that state, not committed, the bench's 300 MHz transient alone (run by hand with ngspice on the extracted netlist) gave 4 wrong words at typ and 26 at slow_cold.
-- The gates then took the widest devices that the row holds, NMOS 1.0/0.13 um and PMOS 2.0/0.13 um, which changes no cell's outline. The flip-flop kept its sizes. On this state (commit 3ca923a) the same hand run gave no wrong word at typ or slow_cold, and the signoff run above confirms it at every corner. The gates' own delays fell by a factor of 1.3 to 1.6 (runs/cells/README.md), and the supply current rose by about 3 uA.
+- The Gray and binary stages and the register moved to the middle of the row, beside the majority of bit 8, with each term beside the later of its inputs. The wiring of the corrected bits fell to 14 to 17 fF for C02, C04 and C08. On that state, not committed, the bench's 300 MHz transient alone (run with ngspice, outside signoff, on the extracted netlist) gave 4 wrong words at typ and 26 at slow_cold.
+- The gates then took the widest devices that the row holds, NMOS 1.0/0.13 um and PMOS 2.0/0.13 um, which changes no cell's outline. The flip-flop kept its sizes. On this state (commit 3ca923a) the same run outside signoff gave no wrong word at typ or slow_cold, and the signoff run above confirms it at every corner. The gates' own delays fell by a factor of 1.3 to 1.6 (runs/cells/README.md), and the supply current rose by about 3 uA.
 
-The margin at 300 MHz is small. With the inputs changing later than 2.0 ns after the edge, the same hand run at slow_cold on the netlist of commit 3ca923a gave 4 wrong words at 2.3 ns, 25 at 2.5 ns, 80 at 2.7 ns and 82 at 2.9 ns. The slowest path of the record therefore needs between 1.03 and 1.33 ns at slow_cold, including the flip-flop's setup time (20 ps, runs/dff_timing/README.md). At 200 MHz the same path leaves more than 1.6 ns of the period.
+The margin at 300 MHz is small. With the inputs changing later than 2.0 ns after the edge, the same run outside signoff at slow_cold on the netlist of commit 3ca923a gave 4 wrong words at 2.3 ns, 25 at 2.5 ns, 80 at 2.7 ns and 82 at 2.9 ns. The slowest path of the record therefore needs between 1.03 and 1.33 ns at slow_cold, including the flip-flop's setup time (20 ps, runs/dff_timing/README.md). At 200 MHz the same path leaves more than 1.6 ns of the period.
 
 ## Cost
 

@@ -1,6 +1,6 @@
 # Hand figure of the encoder's supply current
 
-The encoder's mean VDD current over a record is taken by hand as I = VDD x sum of C_n x r_n / T, where C_n is the capacitance of net n, r_n its rising transitions over the record and T the record's length. `python3 -m hakmatchcells.analysis.encoder_power` computes it from the extracted encoder, a record and the clock period. The encoder's bench measures the same current as idd_ua, and the two are meant to agree within a factor of 2.
+The encoder's mean VDD current over a record is estimated as I = VDD x sum of C_n x r_n / T, where C_n is the capacitance of net n, r_n its rising transitions over the record and T the record's length. `python3 -m hakmatchcells.analysis.encoder_power` computes it from the extracted encoder, a record and the clock period. The encoder's bench measures the same current as idd_ua, and the two are meant to agree within a factor of 2.
 
 ## Result
 

@@ -50,7 +50,7 @@ Every setup trial captured the new value, so the 10% criterion decides the setup
 
 ### Sketch
 
-We ran each corner from the worktree's root at commit 352780e, with ngspice 45, for example:
+The sketch's kit devices carried m=1 when these figures were made, and lost it later (m defaults to 1); a rerun at typ at commit 90a2e34 gave the same figures. We ran each corner from the worktree's root at commit 352780e, with ngspice 45, for example:
 
     python3 -m hakmatchcells.analysis.dff_timing runs/dff_timing/dff_sketch.spice dff --corner typ --out build/dff_timing/typ
 
@@ -65,7 +65,7 @@ We ran each corner from the worktree's root at commit 352780e, with ngspice 45, 
 
 At every corner the worst clock to Q and the worst setup come with D rising, and the worst hold comes with D falling. The slowest figures are at slow_cold (286.2 ps clock to Q, 45.0 ps setup, 51.0 ps hold). Q rises more slowly than it falls, which we attribute to the two series PMOS of the NOR that pull it up. We have not separated the delay by stage. Each corner took 51 ngspice runs and 41 to 43 s on one core.
 
-We repeated typ with a 2 ps step and a 5.501 ns stop, set in the module by hand at the same commit, and every figure agreed with the 5 ps run to 0.1 ps. With steps of 0.5, 1 and 2 ps and the 5.5 ns stop, ngspice stopped single decks with "timestep too small" on the D source, once at a D edge and otherwise at the last time point. The bench reports such a run as failed. The 5 ps step ran all 153 decks of the three corners without it.
+We repeated typ with a 2 ps step and a 5.501 ns stop, both set in a copy of the module at the same commit, and every figure agreed with the 5 ps run to 0.1 ps. With steps of 0.5, 1 and 2 ps and the 5.5 ns stop, ngspice stopped single decks with "timestep too small" on the D source, once at a D edge and otherwise at the last time point. The bench reports such a run as failed. The 5 ps step ran all 153 decks of the three corners without it.
 
 ## Not run
 
