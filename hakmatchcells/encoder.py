@@ -77,7 +77,6 @@ RATES = (200e6, 300e6)
 START = 1e-9             # first rising CLK edge
 DELAY = 2.0e-9           # Q changes this long after a rising edge
 EDGE = 50e-12
-LARGEST_STEP = '250p'    # of each transient
 LOAD = 5e-15             # a few gate inputs and the wire to the converter's pins
 PORTS = [f'Q{k:02d}' for k in range(1, WIDTH + 1)] + ['CLK', 'RST'] + [f'D{b}' for b in range(BITS - 1, -1, -1)] + ['VDD', 'VSS']
 OUTPUTS = [f'd{b}' for b in range(BITS - 1, -1, -1)]
@@ -140,13 +139,11 @@ def deck(words=None):
     lines += [stimulus(k, words) for k in range(1, WIDTH + 1)]
     lines += ['', '.control', 'set num_threads=1', 'set wr_singlescale', 'set wr_vecnames']
 
-    # one transient per rate; reset takes up the new period in every PWL time. The sources' corners
-    # are breakpoints, so the largest step only bounds the quiet part of each period: 250 ps ran the
-    # 200 MHz record in 0.63 of the time of 50 ps, with the same words and idd_ua within 0.4%
+    # one transient per rate; reset takes up the new period in every PWL time
     for n, rate in enumerate(RATES):
         if n:
             lines += [f'alterparam per={1 / rate:.12g}', 'reset']
-        lines += [f'tran 10p {stop_time(words, rate):.12g} 0 {LARGEST_STEP}', f'wrdata {waveform_name(rate)} {" ".join(TRACES)}']
+        lines += [f'tran 10p {stop_time(words, rate):.12g} 0 50p', f'wrdata {waveform_name(rate)} {" ".join(TRACES)}']
     return '\n'.join(lines + ['.endc', '.end']) + '\n'
 
 
