@@ -59,7 +59,16 @@ The architecture (Verification, CI budget) sets 120 core-minutes, 60 minutes on 
 | ramps, ramp200 and sine, 130 periods at three corners | measured on the stand-in | 72.9 | 25.5 | 25.5 |
 | faults: two DNL reruns of the linearity bench | twice the linearity line, or twice its typ runs | 22.8 | 22.8 | 7.6 |
 | faults: two LVS reruns and two own checks | plan | 10 | 10 | 10 |
-| total | | 185 | 138 | 123 |
+| encoder bench, 3 runs, and its fault, 3 runs | measured at the sources of commit bdb035b, about 12.5 core-minutes a run | 75 | 75 | 75 |
+| total | | 260 | 213 | 198 |
+
+## The encoder
+
+The encoder bench runs its whole record at 200 and at 300 MHz on the extracted encoder (376 MOS, R and C) once per corner, and the fault encoder_majority_bypassed runs the bench again at every corner. `signoff run signoff/flash4.toml -j 8` on the sources of commit bdb035b took 33.2 minutes wall and 133.6 core-minutes (user and system time of `time`), against 55.6 core-minutes for the whole CI at commit 05f962a. Each run of the encoder deck took about 12.5 minutes on one core while eight runs shared the machine, 7 for the 200 MHz record and 5.5 for the 300 MHz one, so the bench and its fault take about 75 core-minutes. That line is added to the table above.
+
+A largest step of 250 ps in place of 50 ps ran the 200 MHz record alone at typ in 254 s against 405 s (one run each, three runs at a time on the machine), with the same words and idd_ua within 0.4%. `.ci/run` on a clean clone at commit 90a2e34, which had that step, took 23.5 minutes wall and 102.9 core-minutes. In that run the fault's run at typ stopped with "timestep too small" at 424 ns on a stack node of one majority, so the fault was not judged and CI failed. The bench is back at 50 ps, with which every run of the bench and of the fault has passed at every corner.
+
+Two cuts would lower the encoder's share without changing what its rows judge: the fault needs only the 200 MHz record, which a bench of its own could run (about 17 core-minutes less), and a robust larger step would save about a third of every run, once the deck converges on every netlist with it.
 
 ## Device count
 

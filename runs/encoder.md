@@ -33,4 +33,4 @@ The margin at 300 MHz is small. With the inputs changing later than 2.0 ns after
 
 ## Cost
 
-One run of the deck (both rates) takes about 12 minutes on one core on the extracted encoder, about 7 minutes for the 200 MHz record and 5.5 for the 300 MHz one, measured from the output files of the signoff run above while eight runs shared the machine. runs/budget.md counts it for CI.
+One run of the deck (both rates) takes about 12 minutes on one core on the extracted encoder, about 7 minutes for the 200 MHz record and 5.5 for the 300 MHz one, measured from the output files of the signoff run above while eight runs shared the machine. runs/budget.md counts it for CI. A largest step of 250 ps saved about a third, but the planted fault's run at typ then stopped with "timestep too small" in CI at commit 90a2e34, so the deck keeps 50 ps (runs/budget.md, The encoder).
