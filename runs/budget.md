@@ -68,6 +68,8 @@ The encoder bench runs its whole record at 200 and at 300 MHz on the extracted e
 
 A largest step of 250 ps in place of 50 ps ran the 200 MHz record alone at typ in 254 s against 405 s (one run each, three runs at a time on the machine), with the same words and idd_ua within 0.4%. `.ci/run` on a clean clone at commit 90a2e34, which had that step, took 23.5 minutes wall and 102.9 core-minutes. In that run the fault's run at typ stopped with "timestep too small" at 424 ns on a stack node of one majority, so the fault was not judged and CI failed. The bench is back at 50 ps, with which every run of the bench and of the fault has passed at every corner.
 
+`.ci/run` on a clean clone with an empty HOME at commit 686fee2, with the 50 ps step, took 32.7 minutes wall and 127.8 core-minutes (user and system time of `/usr/bin/time -v`): 842 tests, the own checks, both configurations with the encoder bench and both flash4 faults, and the offset analysis. The flash4 spec group took 1133 s wall and its faults 730 s. On 2 cores that is about 64 minutes.
+
 Two cuts would lower the encoder's share without changing what its rows judge: the fault needs only the 200 MHz record, which a bench of its own could run (about 17 core-minutes less), and a robust larger step would save about a third of every run, once the deck converges on every netlist with it.
 
 ## Device count
