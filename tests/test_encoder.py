@@ -4,33 +4,17 @@ import klayout.db as db
 import pytest
 
 from hakmatchcells import pdk
+from hakmatchcells.analysis import encoder_power
 from hakmatchcells.blocks import encoder
 
-LOGIC = {
-    'maj3': lambda p: int(p['A'] + p['B'] + p['C'] >= 2),
-    'inverter': lambda p: 1 - p['A'],
-    'nand2': lambda p: 1 - (p['A'] & p['B']),
-    'nor2': lambda p: 1 - (p['A'] | p['B']),
-    'xor2': lambda p: p['A'] ^ p['B'],
-}
+ROW = encoder.gates()
+REGISTER = {nets['Q']: nets['D'] for _, kind, nets in ROW if kind == 'dff'}
 
 
 def table_code(word):
     """The code that the gates of the row give for a word, with the register taken as transparent."""
-    value = {'VDD': 1, 'VSS': 0}
-    value.update({f'Q{k:02d}': bit for k, bit in enumerate(word, 1)})
-    waiting = encoder.gates()
-    while waiting:
-        ready = [gate for gate in waiting if all(net in value for pin, net in gate[2].items()
-                                                 if pin not in ('Y', 'Q', 'CLK', 'CLR'))]
-        assert ready, 'a loop in the row'
-        for _, kind, nets in ready:
-            if kind == 'dff':
-                value[nets['Q']] = value[nets['D']]
-            else:
-                value[nets['Y']] = LOGIC[kind]({pin: value[net] for pin, net in nets.items() if pin != 'Y'})
-        waiting = [gate for gate in waiting if gate not in ready]
-    return sum(value[f'D{bit}'] << bit for bit in range(4))
+    state = encoder_power.combinational(word, ROW, encoder.INPUTS)
+    return sum(state[REGISTER[f'D{bit}'].lower()] << bit for bit in range(4))
 
 
 def rule_code(word):
