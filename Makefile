@@ -10,7 +10,7 @@ BLOCKS := comparator ladder
 COLUMNS := frontend
 SCHEMATICS := npn_pair nmos_mirror rppd_array latch comparator ladder frontend inverter nand2 nor2 maj3 xor2 dff encoder
 BENCHES := tb_pair tb_mirror tb_segments tb_offset tb_ladder tb_latch
-GENERATED_BENCHES := tb_encoder
+GENERATED_BENCHES := tb_encoder tb_encoder_300
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
@@ -19,7 +19,7 @@ ALL_GDS := $(ARRAY_GDS) $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(BENCHES:%=$(BUILD)/spice/%.spice) $(GENERATED_BENCHES:%=$(BUILD)/spice/%.spice)
 SOURCES := $(wildcard hakmatchcells/*.py hakmatchcells/*/*.py)
 
-.PHONY: all install views netlists check check-centroid check-dummies check-ring check-rules check-offset test signoff ci clean
+.PHONY: all install views netlists check check-centroid check-dummies check-ring check-rules check-offset test signoff signoff-full encoder-300 ci clean
 
 all: install views netlists
 
@@ -56,10 +56,14 @@ $(BUILD)/spice/tb_%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym)
 	cd xschem && $(XSCHEM) -o $(abspath $(BUILD)/spice) tb_$*.sch
 	@test -s $@ && ! grep -q 'IS MISSING' $@ || { echo "$@: empty, or a symbol is missing"; rm -f $@; exit 1; }
 
-# the encoder's deck is written whole from the model's record
+# the encoder's decks are written whole from the model's record, one for each clock
 $(BUILD)/spice/tb_encoder.spice: hakmatchcells/encoder.py
 	@mkdir -p $(BUILD)/spice
-	$(PYTHON) -m hakmatchcells.encoder deck --out $@
+	$(PYTHON) -m hakmatchcells.encoder deck --rate 200 --out $@
+
+$(BUILD)/spice/tb_encoder_300.spice: hakmatchcells/encoder.py
+	@mkdir -p $(BUILD)/spice
+	$(PYTHON) -m hakmatchcells.encoder deck --rate 300 --out $@
 
 # OWN CHECKS
 # rules measures LU.b and the wide-metal spacings on each whole layout, the others judge each matched
@@ -84,6 +88,15 @@ check-offset:
 	$(PYTHON) -m hakmatchcells.analysis.offset $(BUILD)/signoff/flash4/spec $(BUILD)/signoff/flash4/netlists/comparator.spice
 
 ci: all check test signoff check-offset
+
+# OUTSIDE CI
+# flash4 whole, with the rows that CI leaves out
+signoff-full: all
+	signoff run signoff/flash4_full.toml
+
+# the encoder's 300 MHz record alone, at every corner
+encoder-300: all
+	signoff sim signoff/flash4_full.toml encoder_300 -j 3
 
 clean:
 	rm -rf $(BUILD)

@@ -167,41 +167,50 @@ def test_an_empty_file_fails(tmp_path, text):
 
 
 # COMMAND
-def write_runs(folder, codes):
-    for rate in encoder.RATES:
-        write_waveform(folder / encoder.waveform_name(rate), codes, period=1 / rate)
-
-
 def test_the_command_prints_each_figure_once(tmp_path, capsys):
     codes = encoder.expected(encoder.record())
     codes[100] ^= 1
-    write_runs(tmp_path, codes)
+    write_waveform(tmp_path / encoder.waveform_name(encoder.RATE), codes)
     assert encoder_bench.main([str(tmp_path)]) == 0
-    assert capsys.readouterr().out == 'errors = 1\nidd_ua = 20.000\nerrors_300 = 1\n'
+    assert capsys.readouterr().out == 'errors = 1\nidd_ua = 20.000\n'
+
+
+def test_the_command_reads_the_stretch_rate_file(tmp_path, capsys):
+    codes = encoder.expected(encoder.record())
+    write_waveform(tmp_path / encoder.waveform_name(encoder.RATE), codes)
+    codes[7] ^= 1
+    codes[50] ^= 2
+    write_waveform(tmp_path / encoder.waveform_name(encoder.STRETCH_RATE), codes, period=1 / encoder.STRETCH_RATE)
+    assert encoder_bench.main([str(tmp_path), '--rate', '300']) == 0
+    assert capsys.readouterr().out == 'errors = 2\nidd_ua = 20.000\n'
 
 
 def test_the_command_reads_signoff_dir(tmp_path, capsys, monkeypatch):
-    write_runs(tmp_path, encoder.expected(encoder.record()))
+    write_waveform(tmp_path / encoder.waveform_name(encoder.RATE), encoder.expected(encoder.record()))
     monkeypatch.setenv('SIGNOFF_DIR', str(tmp_path))
     assert encoder_bench.main([]) == 0
-    assert capsys.readouterr().out == 'errors = 0\nidd_ua = 20.000\nerrors_300 = 0\n'
+    assert capsys.readouterr().out == 'errors = 0\nidd_ua = 20.000\n'
 
 
 def test_a_failed_run_prints_no_figures_and_fails(tmp_path, capsys):
-    codes = encoder.expected(encoder.record())
-    write_runs(tmp_path, codes)
-    write_waveform(tmp_path / encoder.waveform_name(200e6), codes[:-1])
+    write_waveform(tmp_path / encoder.waveform_name(encoder.RATE), encoder.expected(encoder.record())[:-1])
     assert encoder_bench.main([str(tmp_path)]) == 1
     out = capsys.readouterr().out
     assert 'errors =' not in out and 'idd_ua' not in out
     assert out.startswith('ERROR encoder_bench: ') and 'the record needs 273' in out
 
 
-def test_a_missing_run_fails(tmp_path, capsys):
-    write_waveform(tmp_path / encoder.waveform_name(200e6), encoder.expected(encoder.record()))
-    assert encoder_bench.main([str(tmp_path)]) == 1
+def test_a_missing_run_of_the_rate_fails(tmp_path, capsys):
+    write_waveform(tmp_path / encoder.waveform_name(encoder.RATE), encoder.expected(encoder.record()))
+    assert encoder_bench.main([str(tmp_path), '--rate', '300']) == 1
     out = capsys.readouterr().out
-    assert 'errors_300' not in out and 'ERROR encoder_bench: ' in out and 'encoder_300.txt: no such waveform file' in out
+    assert 'errors =' not in out and 'ERROR encoder_bench: ' in out and 'encoder_300.txt: no such waveform file' in out
+
+
+def test_a_garbled_rate_is_refused(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        encoder_bench.main([str(tmp_path), '--rate', '2OO'])
+    assert stop.value.code == 2
 
 
 # THE DECK WITH A BEHAVIOURAL STAND-IN
@@ -238,32 +247,72 @@ def stand_in(g1_terms=G1_TERMS, leak='100k'):
     return '\n'.join(lines) + '\n'
 
 
-def run_deck(folder, words, circuit):
-    """(errors, idd in uA) of each rate."""
-    deck = encoder.deck(words).replace('\n.end\n', f'\n{circuit}.end\n')
+def run_deck(folder, words, circuit, rate):
+    """(errors, idd in uA) of the deck at one rate."""
+    deck = encoder.deck(words, rate).replace('\n.end\n', f'\n{circuit}.end\n')
     (folder / 'deck.spice').write_text(deck)
     result = subprocess.run(['ngspice', '-b', 'deck.spice'], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
-    found = [encoder_bench.judge(folder / encoder.waveform_name(rate), words) for rate in encoder.RATES]
-    return [(errors, round(current * 1e6, 3)) for errors, current in found]
+    errors, current = encoder_bench.judge(folder / encoder.waveform_name(rate), words)
+    return errors, round(current * 1e6, 3)
 
 
-def test_the_deck_drives_the_stand_in_without_errors_at_both_rates(tmp_path):
+@pytest.mark.parametrize('rate', [encoder.RATE, encoder.STRETCH_RATE])
+def test_the_deck_drives_the_stand_in_without_errors(tmp_path, rate):
     words = encoder.record()[:31] + encoder.record()[100:110]
-    assert run_deck(tmp_path, words, stand_in()) == [(0, 12.0), (0, 12.0)]
+    assert run_deck(tmp_path, words, stand_in(), rate) == (0, 12.0)
 
 
 def test_a_stand_in_without_a_gray_term_misses_four_codes(tmp_path):
     # G1 without C10 and not C14 reads codes 10 to 13 as 9, 8, 15 and 14
-    assert run_deck(tmp_path, encoder.record()[:16], stand_in(g1_terms=G1_TERMS[:1])) == [(4, 12.0), (4, 12.0)]
+    assert run_deck(tmp_path, encoder.record()[:16], stand_in(g1_terms=G1_TERMS[:1]), encoder.RATE) == (4, 12.0)
 
 
-def test_the_deck_lists_the_ports_in_order_with_loads_and_both_rates():
+def test_the_deck_lists_the_ports_in_order_with_loads_and_one_transient():
     text = encoder.deck()
     assert 'xdut q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15 clk rst d3 d2 d1 d0 vdd 0 encoder\n' in text
     assert all(f'\nCd{b} d{b} 0 5e-15\n' in text for b in range(4))
     assert '\nVdd vdd 0 {vdd}\n' in text
-    assert text.count('\ntran 10p ') == 2
+    assert text.count('\ntran 10p ') == 1
     assert '\n.options klu\n' in text
-    assert '\nalterparam per=3.33333333333e-09\nreset\n' in text
-    assert text.startswith('encoder bench: 271 words at 200 and 300 MHz\n')
+    assert 'alterparam' not in text and '\nreset\n' not in text
+    assert '\n.param vdd=1.2 per=5e-09 ' in text and '\nwrdata encoder_200.txt ' in text
+    assert text.startswith('encoder bench: 271 words at 200 MHz\n')
+
+
+def test_the_stretch_deck_runs_at_300_mhz():
+    text = encoder.deck(rate=encoder.STRETCH_RATE)
+    assert text.startswith('encoder bench: 271 words at 300 MHz\n')
+    assert '\n.param vdd=1.2 per=3.33333333333e-09 ' in text and '\nwrdata encoder_300.txt ' in text
+    assert f'\ntran 10p {encoder.stop_time(encoder.record(), encoder.STRETCH_RATE):.12g} 0 ' in text
+
+
+def test_a_period_just_longer_than_the_input_delay_is_accepted():
+    limit = 1 / (encoder.DELAY + encoder.EDGE)
+    assert encoder.check_rate(limit * 0.999) == limit * 0.999
+
+
+@pytest.mark.parametrize('rate', [1 / (encoder.DELAY + encoder.EDGE), 1 / (encoder.DELAY + encoder.EDGE) * 1.001])
+def test_a_period_not_longer_than_the_input_delay_is_refused(rate):
+    with pytest.raises(ValueError, match='rate .* leaves no time in the period'):
+        encoder.deck(rate=rate)
+
+
+@pytest.mark.parametrize('rate', [0, -200e6, '200e6', None])
+def test_a_rate_that_is_no_positive_number_is_refused(rate):
+    with pytest.raises(ValueError, match='rate .* is not a positive number of Hz'):
+        encoder.deck(rate=rate)
+
+
+def test_the_deck_command_refuses_a_rate_and_writes_nothing(tmp_path):
+    out = tmp_path / 'deck.spice'
+    with pytest.raises(SystemExit) as stop:
+        encoder.main(['deck', '--rate', '500', '--out', str(out)])
+    assert stop.value.code == 2
+    assert not out.exists()
+
+
+def test_the_deck_command_writes_the_deck_of_its_rate(tmp_path):
+    out = tmp_path / 'deck.spice'
+    assert encoder.main(['deck', '--rate', '300', '--out', str(out)]) == 0
+    assert out.read_text() == encoder.deck(rate=encoder.STRETCH_RATE)

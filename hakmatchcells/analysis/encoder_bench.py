@@ -1,4 +1,4 @@
-"""Errors and supply current of the encoder bench from its waveforms: python -m hakmatchcells.analysis.encoder_bench [FOLDER]"""
+"""Errors and supply current of the encoder bench from its waveforms: python -m hakmatchcells.analysis.encoder_bench [FOLDER] [--rate MHZ]"""
 import argparse
 import math
 import os
@@ -127,22 +127,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog='python -m hakmatchcells.analysis.encoder_bench')
     parser.add_argument('folder', nargs='?', default=os.environ.get('SIGNOFF_DIR'),
                         help="the run's folder (default: $SIGNOFF_DIR)")
+    parser.add_argument('--rate', type=float, default=encoder.RATE / 1e6,
+                        help='the clock of the deck in MHz (default %(default)g)')
     args = parser.parse_args(argv)
     if not args.folder:
         parser.error('give the folder of the run, or set SIGNOFF_DIR')
-    failed = False
-    for rate in encoder.RATES:
-        suffix = '' if rate == encoder.RATES[0] else f'_{rate / 1e6:.0f}'
-        try:
-            errors, current = judge(os.path.join(args.folder, encoder.waveform_name(rate)))
-        except (BenchError, OSError) as error:
-            print(f'ERROR encoder_bench: {error}')
-            failed = True
-            continue
-        print(f'errors{suffix} = {errors}')
-        if not suffix:
-            print(f'idd_ua = {current * 1e6:.3f}')
-    return 1 if failed else 0
+    try:
+        errors, current = judge(os.path.join(args.folder, encoder.waveform_name(args.rate * 1e6)))
+    except (BenchError, OSError) as error:
+        print(f'ERROR encoder_bench: {error}')
+        return 1
+    print(f'errors = {errors}')
+    print(f'idd_ua = {current * 1e6:.3f}')
+    return 0
 
 
 if __name__ == '__main__':

@@ -18,7 +18,7 @@ hakmatchcells is a Python library of matched layout primitives for the IHP SG13G
 | linearity bench (`hakmatchcells.analysis.linearity`) | built; a command bench of `signoff/flash4.toml` on the cell named by `top` (flash4): a DC sweep of the preamplifier outputs with RST high and CLK low, folded so that one operating point serves it, thresholds by interpolation, a latch term from the kit's NMOS coefficient and the netlist's latch input pairs, times the latch factor of its corner, drawn with the sample's seed, and DNL and INL; until the top is drawn it runs on the front end's schematic (`runs/linearity.md`) |
 | CMOS row cells (`hakmatchcells.cells.cmos`) | built; an inverter, NAND2, NOR2, majority, XOR2 and a D flip-flop with asynchronous clear in one row frame, drawn from sg13_lv_nmos and sg13_lv_pmos PCells by one row compiler and signed off in DRC, LVS and extraction in `signoff/flash4.toml` (see CMOS row cells below) |
 | encoder (`hakmatchcells.blocks.encoder`) | built; the thermometer-to-binary encoder with majority bubble correction, Gray code, Gray to binary and an output register cleared by RST, one row of 42 of our CMOS cells laid out whole with Q01 to Q15 along its top edge, signed off in DRC, LVS and extraction; its model is `hakmatchcells.encoder` (see Encoder below, and `doc/encoder.rst`) |
-| encoder bench (`hakmatchcells.encoder deck`, `hakmatchcells.analysis.encoder_bench`) | built; every clean word from below and from above and every single flipped bit (271 words) at 200 and 300 MHz on the extracted encoder, strobed one clock late against the model; prints errors, idd_ua and errors_300 (`runs/encoder.md`) |
+| encoder bench (`hakmatchcells.encoder deck`, `hakmatchcells.analysis.encoder_bench`) | built; every clean word from below and from above and every single flipped bit (271 words) at 200 MHz on the extracted encoder, strobed one clock late against the model; prints errors and idd_ua. The same record at 300 MHz is a bench of its own in `signoff/flash4_full.toml`, outside CI (`runs/encoder.md`) |
 | converter top | not built yet |
 
 Everything that is not built or not met yet is listed in `signoff/pending`, one row each, with its reason.
@@ -42,7 +42,7 @@ Each row of a cell is written as a string of strip and gate nets. The compiler p
 
 The encoder (cell `encoder`, `doc/encoder.rst`) turns Q01 to Q15 into the offset-binary code D3 to D0. A majority of each bit and its neighbours removes single bubbles, the Gray code comes straight from the corrected bits, and four flip-flops on the rising CLK edge hold its binary form, so that a sample decided at rising edge n is on D3 to D0 after rising edge n+1. RST clears the register. The cells stand in one row, with the Gray and binary stages and the register in the middle beside the majority of bit 8. Above the row a channel of Metal4 tracks carries every net. Pins rise to it on Metal3, and the ports come down to it on Metal5 from the top edge, Q01 to Q15 in order at `input_pitch` (by default over their majorities), then CLK, RST and D3 to D0.
 
-The encoder bench drives Q01 to Q15 of the extracted encoder from ideal sources that change 2.0 ns after each rising CLK edge, in place of the latches' decision time, with RST high for the first two clocks and 5 fF on each output. Its record holds every clean word entered from below and from above and every single flipped bit of every clean word, 271 words. `python3 -m hakmatchcells.analysis.encoder_bench` strobes D3 to D0 100 ps before each rising edge and compares each word, one clock late, with the model. An output between 0.3 and 0.9 V counts as wrong, and a record of the wrong length fails the run. The own row encoder_errors (at most 0 at 200 MHz) binds, and encoder_errors_300 is a stretch row for the datasheet. `python3 -m hakmatchcells.analysis.encoder_power` gives the hand figure of the supply current from the extracted capacitance and the toggles of the record (`runs/encoder_power.md`).
+The encoder bench drives Q01 to Q15 of the extracted encoder from ideal sources that change 2.0 ns after each rising CLK edge, in place of the latches' decision time, with RST high for the first two clocks and 5 fF on each output. Its record holds every clean word entered from below and from above and every single flipped bit of every clean word, 271 words. `python3 -m hakmatchcells.analysis.encoder_bench` strobes D3 to D0 100 ps before each rising edge and compares each word, one clock late, with the model. An output between 0.3 and 0.9 V counts as wrong, and a record of the wrong length fails the run. The own row encoder_errors (at most 0 at 200 MHz) binds at every corner. The planted fault encoder_majority_bypassed is judged on encoder_errors_typ, the same figure at the typical corner alone, so that its run costs one corner. The stretch row encoder_errors_300 holds the record at 300 MHz for the datasheet and runs outside CI (`make encoder-300`). `python3 -m hakmatchcells.analysis.encoder_power` gives the hand figure of the supply current from the extracted capacitance and the toggles of the record (`runs/encoder_power.md`).
 
 ## Setting up and running
 
@@ -59,7 +59,9 @@ make ci     # the tests: the own checks, pytest and signoff on both configuratio
 
 The linearity bench runs on the front end's schematic with `signoff sim signoff/flash4.toml linearity --schematic -D top=frontend`, and with `-D step=0.001` on a 1 mV sweep in place of the 10 mV one. `python -m hakmatchcells.analysis.linearity --against COARSE FINE` compares the DC thresholds of two such runs, run by run.
 
-The encoder bench runs alone with `signoff sim signoff/flash4.toml encoder`; its deck is written by `python3 -m hakmatchcells.encoder deck --out build/spice/tb_encoder.spice` (make netlists).
+The encoder bench runs alone with `signoff sim signoff/flash4.toml encoder`; its deck is written by `python3 -m hakmatchcells.encoder deck --rate 200 --out build/spice/tb_encoder.spice` (make netlists), and the 300 MHz deck with `--rate 300`.
+
+`signoff/flash4_full.toml` is flash4 with the rows that CI leaves out for their cost, so far the encoder's 300 MHz record. `make signoff-full` runs it whole, and `make encoder-300` runs the 300 MHz bench alone at every corner.
 
 The latch-alone Monte Carlo runs with `signoff sim runs/latch/study.toml latch --samples 200 --corner fast_hot` on the extracted latch, and with `--schematic -D latch=runs/latch/candidates/NAME.spice` on a candidate's netlist. `python3 -m hakmatchcells.analysis.offset SPEC_DIR EXTRACTED --samples 41-300` takes only some samples of an offset run.
 
