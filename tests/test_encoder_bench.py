@@ -213,6 +213,48 @@ def test_a_garbled_rate_is_refused(tmp_path):
     assert stop.value.code == 2
 
 
+# TWO RUNS OF ONE RECORD
+def test_two_equal_runs_agree(tmp_path, capsys):
+    codes = encoder.expected(WORDS)
+    first = write_waveform(tmp_path / 'first.txt', codes)
+    second = write_waveform(tmp_path / 'second.txt', codes, clock_to_q=300e-12)
+    assert encoder_bench.compare(first, second) == (0, pytest.approx(1.0, rel=1e-9))
+    assert encoder_bench.main(['--against', str(first), str(second)]) == 0
+    assert capsys.readouterr().out == 'words_differing = 0\nidd_ratio = 1.00000\n'
+
+
+def test_one_differing_word_and_the_current_ratio_in_both_orders(tmp_path):
+    codes = encoder.expected(WORDS)
+    first = write_waveform(tmp_path / 'first.txt', codes)
+    codes[3] ^= 0b0010
+    second = write_waveform(tmp_path / 'second.txt', codes, current=(-50e-6, -25e-6))
+    assert encoder_bench.compare(first, second) == (1, pytest.approx(1.25, rel=1e-6))
+    assert encoder_bench.compare(second, first) == (1, pytest.approx(0.8, rel=1e-6))
+
+
+def test_an_undecided_bit_differs_from_a_decided_one(tmp_path):
+    codes = encoder.expected(WORDS)
+    first = write_waveform(tmp_path / 'first.txt', codes)
+    second = write_waveform(tmp_path / 'second.txt', codes, levels={(4, 1): 0.6})
+    assert encoder_bench.compare(first, second)[0] == 1
+
+
+def test_runs_of_unequal_length_fail(tmp_path, capsys):
+    codes = encoder.expected(WORDS)
+    first = write_waveform(tmp_path / 'first.txt', codes)
+    second = write_waveform(tmp_path / 'second.txt', codes[:-1])
+    with pytest.raises(encoder_bench.BenchError, match='holds 7 strobed words, .* 6'):
+        encoder_bench.compare(first, second)
+    assert encoder_bench.main(['--against', str(first), str(second)]) == 1
+    assert capsys.readouterr().out.startswith('ERROR encoder_bench: ')
+
+
+def test_a_missing_run_to_compare_fails(tmp_path, capsys):
+    first = write_waveform(tmp_path / 'first.txt', encoder.expected(WORDS))
+    assert encoder_bench.main(['--against', str(first), str(tmp_path / 'absent.txt')]) == 1
+    assert 'no such waveform file' in capsys.readouterr().out
+
+
 # THE DECK WITH A BEHAVIOURAL STAND-IN
 G1_TERMS = ['(c(2)&&!c(6))', '(c(10)&&!c(14))']
 

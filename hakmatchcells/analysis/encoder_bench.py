@@ -1,4 +1,4 @@
-"""Errors and supply current of the encoder bench from its waveforms: python -m hakmatchcells.analysis.encoder_bench [FOLDER] [--rate MHZ]"""
+"""Errors and supply current of the encoder bench from its waveforms: python -m hakmatchcells.analysis.encoder_bench [FOLDER] [--rate MHZ], or --against FIRST SECOND"""
 import argparse
 import math
 import os
@@ -123,13 +123,38 @@ def judge(path, words=None):
     return errors, mean_current(waveform, edges[encoder.RESET_CYCLES], edges[-1])
 
 
+def compare(first, second):
+    """(strobed words that differ, the second's mean VDD current over the first's) of two runs of one record."""
+    runs = []
+    for path in (first, second):
+        waveform = read_waveform(path)
+        found, edges = strobed(waveform)
+        runs.append((found, mean_current(waveform, edges[encoder.RESET_CYCLES], edges[-1])))
+    (found_first, current_first), (found_second, current_second) = runs
+    if len(found_first) != len(found_second):
+        raise BenchError(f'{first} holds {len(found_first)} strobed words, {second} {len(found_second)}')
+    differing = sum(one != other for one, other in zip(found_first, found_second))
+    return differing, current_second / current_first
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog='python -m hakmatchcells.analysis.encoder_bench')
     parser.add_argument('folder', nargs='?', default=os.environ.get('SIGNOFF_DIR'),
                         help="the run's folder (default: $SIGNOFF_DIR)")
     parser.add_argument('--rate', type=float, default=encoder.RATE / 1e6,
                         help='the clock of the deck in MHz (default %(default)g)')
+    parser.add_argument('--against', nargs=2, metavar=('FIRST', 'SECOND'),
+                        help='compare the waveform files of two runs of the record word by word')
     args = parser.parse_args(argv)
+    if args.against:
+        try:
+            differing, ratio = compare(*args.against)
+        except (BenchError, OSError) as error:
+            print(f'ERROR encoder_bench: {error}')
+            return 1
+        print(f'words_differing = {differing}')
+        print(f'idd_ratio = {ratio:.5f}')
+        return 0
     if not args.folder:
         parser.error('give the folder of the run, or set SIGNOFF_DIR')
     try:
