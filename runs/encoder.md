@@ -1,8 +1,22 @@
 # Encoder bench
 
-The encoder bench runs the extracted encoder (R and C) at typ, slow_cold and fast_hot. Ideal sources drive Q01 to Q15 with 50 ps edges, 2.0 ns after each rising CLK edge, and CLK at 200 MHz, with RST high for the first two clocks and 5 fF on each of D3 to D0. The record holds every clean word entered from below and from above and every single flipped bit of every clean word, 271 words. The same record then runs at 300 MHz, with the inputs still changing 2.0 ns after each rising edge, which leaves the logic 1.33 ns. `python3 -m hakmatchcells.analysis.encoder_bench` strobes D3 to D0 100 ps before each rising edge and compares every word, one clock late, with the model (`hakmatchcells.encoder`), and also checks the two words that RST clears. An output between 0.3 and 0.9 V at the strobe counts as wrong.
+The encoder bench runs the extracted encoder (R and C) at typ, slow_cold and fast_hot. Ideal sources drive Q01 to Q15 with 50 ps edges, 2.0 ns after each rising CLK edge, and CLK at 200 MHz, with RST high for the first two clocks and 5 fF on each of D3 to D0. The record holds every clean word entered from below and from above and every single flipped bit of every clean word, 271 words. `python3 -m hakmatchcells.analysis.encoder_bench` strobes D3 to D0 100 ps before each rising edge and compares every word, one clock late, with the model (`hakmatchcells.encoder`), and also checks the two words that RST clears. An output between 0.3 and 0.9 V at the strobe counts as wrong.
 
-## Result
+The same record at 300 MHz, with the inputs still changing 2.0 ns after each rising edge, leaves the logic 1.33 ns. It is the bench encoder_300 of `signoff/flash4_full.toml`, outside CI, and its deck is written with `python3 -m hakmatchcells.encoder deck --rate 300`. Before commit 048dfb0 both records ran in one deck in CI. Each deck now runs at a largest step of 100 ps (runs/encoder_step/README.md).
+
+## Result at 200 and 300 MHz, 100 ps step
+
+`signoff sim signoff/flash4.toml encoder -j 3` on a copy of commit 048dfb0 with the 100 ps step of commit c7dad4b, and `make encoder-300` (`signoff sim signoff/flash4_full.toml encoder_300 -j 3`) at commit c7dad4b:
+
+| corner | errors (200 MHz) | idd_ua (200 MHz) | errors (300 MHz) | idd_ua (300 MHz) |
+| --- | --- | --- | --- | --- |
+| typ | 0 | 33.8 | 0 | 50.6 |
+| slow_cold | 0 | 33.4 | 0 | 50.1 |
+| fast_hot | 0 | 36.2 | 0 | 53.6 |
+
+The binding row encoder_errors and the stretch row encoder_errors_300 are met at every corner. The planted fault encoder_majority_bypassed, which joins Q08 to C08 in the generator and the schematic, is judged on encoder_errors_typ, the same figure at typ alone. In `signoff run signoff/flash4.toml -j 5` at commit 048dfb0 (50 ps step) it counted 16 wrong words and was caught, and the clean run simulated the encoder bench once at each corner, so the two rows share the typ run. With the fault patch applied to a copy at the 100 ps step, `signoff sim` counted 16 wrong words at every corner.
+
+## Result with both rates in one deck, 50 ps step
 
 `signoff run signoff/flash4.toml` at commit 3ca923a (the configuration with the encoder's rows, committed after it):
 
@@ -33,4 +47,4 @@ The margin at 300 MHz is small. With the inputs changing later than 2.0 ns after
 
 ## Cost
 
-One run of the deck (both rates) takes about 12 minutes on one core on the extracted encoder, about 7 minutes for the 200 MHz record and 5.5 for the 300 MHz one, measured from the output files of the signoff run above while eight runs shared the machine. runs/budget.md counts it for CI. A largest step of 250 ps saved about a third, but the planted fault's run at typ then stopped with "timestep too small" in CI at commit 90a2e34, so the deck keeps 50 ps (runs/budget.md, The encoder).
+With both records in one deck, one run took about 12 minutes on one core, about 7 for the 200 MHz record and 5.5 for the 300 MHz one, measured from the output files of the signoff run at 3ca923a while eight runs shared the machine. CI now runs the 200 MHz record at three corners and the fault's record at typ, four runs. At the 100 ps step the 200 MHz record costs about 413 core-s at typ, against 541 at 50 ps on the same load (runs/encoder_step/README.md), and the three 300 MHz runs of `make encoder-300` took 1084 core-s together. runs/budget.md counts the encoder's share of CI.
