@@ -99,8 +99,10 @@ that holds it is named instead.
        bench searches in 6 steps of one clock. The linearity bench sweeps with RST high and CLK
        low, 10 mV steps with interpolation (within 0.005 mV of a 1 mV sweep), and folds its sweep
        so that one operating point at zero input serves it, which converged in all 120 samples on
-       the front end's schematic at 5.7 core-s a run (``runs/linearity.md``). The budget closes
-       only with the cuts that it proposes, so it stays open as ``hakmatchcells:row:ci_budget``
+       the front end's schematic at 5.7 core-s a run (``runs/linearity.md``). CI at commit
+       972f306, with the encoder's 300 MHz record outside it and its fault at typ, measured 94.2
+       core-minutes, and the converter's projection from it is about 156, of which the offset bench
+       takes 65, so the budget stays open as ``hakmatchcells:row:ci_budget``
    * - R7
      - With only stretch rows, signoff fails the primitives configuration because no binding row
        is measured.
@@ -211,8 +213,9 @@ of ``signoff/pending`` that holds it is named.
        three cuts. KLU voided 9 fast_hot samples, one continuous transient moved offsets by 0.25 mV
        because the latch's tail node keeps the previous clock's state, and setting the input without
        a reset saved nothing measurable. Most of the time is spent in the operating points. With the
-       second revision's latch one run costs about 23 core-s (``runs/budget.md``), above the 7.5
-       core-s of the second revision, pending as
+       second revision's latch one run cost 31.6 core-s on average, measured per ngspice process in
+       CI at commit 972f306 (``runs/budget.md``), above the 7.5 core-s of the second revision,
+       pending as
        ``hakmatchcells:row:offset_bench_cost``
    * - S4
      - The drawn 32/0.25 um input pair alone gives 1.95 mV at the latch input, 0.98 to 1.15 mV at

@@ -47,20 +47,21 @@ Core-seconds; the period figures come from the iteration count of the second per
 
 ## CI budget of the converter
 
-The architecture (Verification, CI budget) sets 120 core-minutes, 60 minutes on 2 cores. The table rebuilds it from the measured costs. The dynamic benches take 130 periods per corner at three corners and 20 ngspice starts per corner at the cost of an operating point (3.61 core-s on average), as in runs/simulation_cost.md. The linearity bench is priced at its folded DC sweep on the front end's schematic, 5.7 core-s a run at commit 82e4c86 (runs/linearity.md), which needs one operating point where the stand-in's sweep in two halves needed two (32.2 core-s for 40 runs of a corner there). The extracted front end will cost more. Lines marked plan are not measured yet.
+The architecture (Verification, CI budget) sets 120 core-minutes, 60 minutes on 2 cores. The table rebuilds the converter's CI from the measured `.ci/run` at commit 972f306 (CI with the encoder cut, below). The measured lines are that run's, and the lines marked plan are the architecture's figures for what is not built yet: the dynamic benches at 130 periods per corner and a 50 ps largest step on the stand-in (runs/simulation_cost.md), the linearity bench at its folded DC sweep on the front end's schematic, 6.3 core-s a run, and the DNL faults on the rows without mismatch, three runs each.
 
-| step | source | core-minutes, as planned, 10 ps | as planned, 50 ps | 50 ps, DNL faults at typ only |
-| --- | --- | --- | --- | --- |
-| make (layouts, netlists), own checks and pytest | measured, this state | 0.7 | 0.7 | 0.7 |
-| DRC, LVS and extraction of both configurations | measured, this state; plan 16 with the ladder, encoder and top | 16 | 16 | 16 |
-| primitive benches and faults | measured at commit 68565d6 | 2.7 | 2.7 | 2.7 |
-| offset, 123 runs, and its fault | inferred from CI at commit 05f962a, about 23 core-s a run with the second revision's latch (13.9 at commit 73ac1be) | 48 | 48 | 48 |
-| linearity, 120 runs of the folded DC sweep with mismatch | measured on the front end's schematic | 11.4 | 11.4 | 11.4 |
-| ramps, ramp200 and sine, 130 periods at three corners | measured on the stand-in | 72.9 | 25.5 | 25.5 |
-| faults: two DNL reruns of the linearity bench | twice the linearity line, or twice its typ runs | 22.8 | 22.8 | 7.6 |
-| faults: two LVS reruns and two own checks | plan | 10 | 10 | 10 |
-| encoder bench, 3 runs, and its fault, 3 runs | measured at the sources of commit bdb035b, about 12.5 core-minutes a run | 75 | 75 | 75 |
-| total | | 260 | 213 | 198 |
+| step | source | core-minutes |
+| --- | --- | --- |
+| make, own checks, pytest, DRC, LVS and extraction of both configurations, primitive benches and faults, check-offset | measured, the rest of the run at 972f306 | 7.7 |
+| DRC, LVS and extraction of the front end and the top | plan | 16 |
+| edge instances of every generator, drc and lvs | plan | 3 |
+| offset, 123 runs, and its fault (3 runs) | measured at 972f306, 31.6 core-s a run | 65.3 |
+| encoder, 200 MHz record at three corners, and its fault at typ | measured at 972f306, 322 core-s a run | 20.9 |
+| linearity, 120 runs of the front end's DC sweep with mismatch | plan, on the schematic | 13 |
+| ramps, ramp200 and sine, 130 periods at three corners | plan, 50 ps on the stand-in | 25.5 |
+| faults: two DNL reruns on the rows without mismatch, two LVS reruns | plan | 5 |
+| total | | 156 |
+
+The offset bench now takes 65 of the 94 core-minutes that CI measures, and it sets the overrun. At half its cost, the fourth cut of the plan, the total would come to about 124 core-minutes. The third revision's latch has a quarter of the second revision's widths, and its offset bench has not been measured yet. The table at commit d1495e5 came to 213 core-minutes, with the encoder's 300 MHz record and its fault at three corners in CI (75 core-minutes) and the offset bench at an inferred 23 core-s a run.
 
 ## The encoder
 
@@ -72,7 +73,27 @@ A largest step of 250 ps in place of 50 ps ran the 200 MHz record alone at typ i
 
 Two cuts would lower the encoder's share without changing what its rows judge: the fault needs only the 200 MHz record, which a bench of its own could run (about 17 core-minutes less), and a robust larger step would save about a third of every run, once the deck converges on every netlist with it.
 
+### CI with the encoder cut
+
+From commit 048dfb0 the 300 MHz record is a bench of its own in `signoff/flash4_full.toml`, outside CI, and the fault is judged on encoder_errors_typ, the 200 MHz figure at typ alone. `signoff run signoff/flash4.toml -j 5` at 048dfb0, while other runs shared the machine, ran the encoder deck once at each corner for both encoder_errors and encoder_errors_typ, and the fault once at typ. The clean run therefore does not simulate typ twice, and this arrangement, the cheaper of the two that still run the fault, is kept. From commit c7dad4b the decks run at a largest step of 100 ps, at 0.76 of the cost of 50 ps (runs/encoder_step/README.md).
+
+`.ci/run` on a clean clone with an empty HOME at commit 972f306, on this 8-core machine with nothing else running, took 21.4 minutes wall and 5652 core-s (94.2 core-minutes) under `/usr/bin/time -v` (5584.6 s user, 67.8 s system), against 29.5 minutes and 114 core-minutes at commit d1495e5. Pytest passed 869 tests with 1 xfailed, primitives gave SIGNOFF PASS, flash4 gave SIGNOFF OPEN with only pending rows failing and both faults caught, and check-offset passed. The flash4 spec group took 834 s wall and its faults 310 s. On 2 cores that is about 47 minutes.
+
+During that run the user and system time of every ngspice process was read from /proc once a second, and each figure below is its last reading, short by up to a second. The primitive benches and the ladder take under half a second a run, and several ended between readings.
+
+| bench | runs seen | core-s | per run |
+| --- | --- | --- | --- |
+| offset | 123 | 3888 | 31.6 on average, 128.6 at most |
+| offset under the fault latch_feeds_unshielded | 3 | 33 | 10.9 |
+| encoder, 200 MHz | 3 | 965 | 322 |
+| encoder under the fault encoder_majority_bypassed, typ | 1 | 286 | 286 |
+| pair, mirror and segments | 91 | 16 | 0.2 |
+
+The rest, 463 core-s, is make, pytest, the own checks, DRC, LVS, extraction, the offset analysis and signoff's own work. The offset bench cost 31.6 core-s a run with eight runs at a time on the machine, more than the 23 inferred at commit 05f962a.
+
 ## Device count
+
+The figures of this section are those of commit 05f962a, before the encoder was built.
 
 At n = 12 units per side and with the second revision's latch, CI no longer stays within 120 core-minutes even with both cuts: a largest time step of 50 ps in the dynamic benches and the two DNL faults at the typical corner only bring it to about 123 core-minutes with the linearity bench at its cost on the front end's schematic, and the extracted front end will cost more. With the benches as planned it comes to about 138 core-minutes at a 50 ps step and 185 at 10 ps. The offset bench's operating points (cut 3 below) are now the largest single saving left, since the latch doubled its cost. The DC side alone, the offset bench, the linearity bench and its two fault reruns, is about 82 core-minutes, and the DC sweeps hardly depend on the HBT count (runs/simulation_cost.md: a DC sweep costs 3 to 7 core-s in every variant). Scaled by the per-period costs of runs/simulation_cost.md at a 10 ps step, the transient line at 50 ps would be about 20 core-minutes at n = 8 and 30 at n = 16, against 25.5 at n = 12. n = 16 would therefore take the cut budget over 120 unless the third cut below also comes. n = 8 would save about 5 to 7 core-minutes, but the HBT part of the offset grows by sqrt(12/8), to a total at fast_hot of about 2.6 mV by the hand figures of runs/offset.md and about 3.3 mV with the latch part that the bench measured there, which leaves offset_sigma (4.0 mV) and the DNL row little room. We keep n = 12, which meets offset_sigma with 1.4 mV of margin at fast_hot (runs/offset.md).
 
