@@ -114,23 +114,24 @@ def mean_current(waveform, first, last):
     return -charge / (last - first)
 
 
+def measured(path):
+    """(strobed words, mean VDD current in A over the record's clocks) of one waveform file."""
+    waveform = read_waveform(path)
+    found, edges = strobed(waveform)
+    return found, mean_current(waveform, edges[encoder.RESET_CYCLES], edges[-1])
+
+
 def judge(path, words=None):
     """(errors, mean VDD current in A over the record's clocks) of one waveform file."""
     codes = encoder.expected(encoder.record() if words is None else words)
-    waveform = read_waveform(path)
-    found, edges = strobed(waveform)
-    errors = count_errors(found, codes)
-    return errors, mean_current(waveform, edges[encoder.RESET_CYCLES], edges[-1])
+    found, current = measured(path)
+    return count_errors(found, codes), current
 
 
 def compare(first, second):
     """(strobed words that differ, the second's mean VDD current over the first's) of two runs of one record."""
-    runs = []
-    for path in (first, second):
-        waveform = read_waveform(path)
-        found, edges = strobed(waveform)
-        runs.append((found, mean_current(waveform, edges[encoder.RESET_CYCLES], edges[-1])))
-    (found_first, current_first), (found_second, current_second) = runs
+    found_first, current_first = measured(first)
+    found_second, current_second = measured(second)
     if len(found_first) != len(found_second):
         raise BenchError(f'{first} holds {len(found_first)} strobed words, {second} {len(found_second)}')
     differing = sum(one != other for one, other in zip(found_first, found_second))
@@ -146,24 +147,19 @@ def main(argv=None):
     parser.add_argument('--against', nargs=2, metavar=('FIRST', 'SECOND'),
                         help='compare the waveform files of two runs of the record word by word')
     args = parser.parse_args(argv)
-    if args.against:
-        try:
-            differing, ratio = compare(*args.against)
-        except (BenchError, OSError) as error:
-            print(f'ERROR encoder_bench: {error}')
-            return 1
-        print(f'words_differing = {differing}')
-        print(f'idd_ratio = {ratio:.5f}')
-        return 0
-    if not args.folder:
+    if not args.against and not args.folder:
         parser.error('give the folder of the run, or set SIGNOFF_DIR')
     try:
-        errors, current = judge(os.path.join(args.folder, encoder.waveform_name(args.rate * 1e6)))
+        if args.against:
+            differing, ratio = compare(*args.against)
+            figures = [f'words_differing = {differing}', f'idd_ratio = {ratio:.5f}']
+        else:
+            errors, current = judge(os.path.join(args.folder, encoder.waveform_name(args.rate * 1e6)))
+            figures = [f'errors = {errors}', f'idd_ua = {current * 1e6:.3f}']
     except (BenchError, OSError) as error:
         print(f'ERROR encoder_bench: {error}')
         return 1
-    print(f'errors = {errors}')
-    print(f'idd_ua = {current * 1e6:.3f}')
+    print('\n'.join(figures))
     return 0
 
 
